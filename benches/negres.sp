@@ -1,0 +1,31 @@
+* negres: small-signal negative resistance at the pins
+.include xtal.spice
+.include ../spice/graxtal.spice
+.param code=127
+
+* supply and trim
+vsup vdd 0 {vdd}
+xtrim t0 t1 t2 t3 t4 t5 t6 vdd 0 trim_drive code={code}
+
+* IP with the crystal removed, board and clock load
+xdut xin xout clk t0 t1 t2 t3 t4 t5 t6 vdd 0 graxtal
+xpads xin xout 0 board
+cclk clk 0 100f
+
+* test current between the pins, through 1 MOhm of its own
+iac xout drive dc 0 ac 1
+rac xout drive 1meg
+vmeter drive xin 0
+
+* With no signal the detector reads zero amplitude, so this is the loop's start state.
+.control
+op
+ac lin 1 25.016e6 25.016e6
+let z = (v(xin) - v(xout))/i(vmeter)
+let rneg_ohm = -real(z)
+let cl_pf = -1e12/(2*pi*25.016e6*imag(z))
+let esr_ohm = 40*(1 + 2/cl_pf)^2
+let ratio = rneg_ohm/esr_ohm
+print rneg_ohm cl_pf esr_ohm ratio
+.endc
+.end

@@ -1,0 +1,26 @@
+* top: whole oscillator with the crystal, preset near its amplitude
+.include xtal.spice
+.include ../spice/graxtal.spice
+.param code=127 apreset=0.44 tstop=150u
+.param c1est={8.7p + code*53f} ipreset={apreset*6.2832*25.016e6*c1est}
+.param tsave={tstop-24u}
+
+* supply and trim
+vsup vdd 0 {vdd}
+xtrim t0 t1 t2 t3 t4 t5 t6 vdd 0 trim_drive code={code}
+
+* IP, crystal, board and clock load
+xdut xin xout clk t0 t1 t2 t3 t4 t5 t6 vdd 0 graxtal
+xcrystal xin xout xtal imotion={ipreset}
+xpads xin xout 0 board
+cclk clk 0 100f
+
+* 100 points a period keep the crystal's simulated frequency within about 330 ppm
+.options method=trap
+.tran 0.4n {tstop} {tsave} 0.4n
+.control
+save v(xin) v(xout) v(clk) i(vsup)
+run
+wrdata top.txt v(xin) v(xout) v(clk) i(vsup)
+.endc
+.end

@@ -1,0 +1,16 @@
+* xo_amp current-starved Pierce stage
+.subckt xo_amp XIN XOUT PSTV PLIM VDD VSS
+
+* gain device, long and narrow enough that XOUT's valley stays above 50 mV at code 0
+* gm about 2 mS at 600 uA at ss_hot, start ratio near 3.6 at code 127
+xgain XOUT XIN VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=1 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
+
+* limiter, 50 times xo_bias's PLIM diode (4.5 um, 0.5 um), 600 uA, in triode while the loop regulates
+xlimit stack PLIM VDD VDD sky130_fd_pr__pfet_01v8 w=225 l=0.5 nf=50 ad=32.62 as=33.93 pd=239.5 ps=249.1
+
+* starving device, 50 times the OTA's output diode (4 um, 0.5 um)
+xstarve XOUT PSTV stack VDD sky130_fd_pr__pfet_01v8 w=200 l=0.5 nf=50 ad=29 as=29.58 pd=214.5 ps=218.8
+
+* gate bias from the drain, about 1 MOhm
+xbias XOUT XIN VSS sky130_fd_pr__res_xhigh_po w=0.35 l=147
+.ends xo_amp

@@ -1,0 +1,37 @@
+* xo_bank2 load capacitor bank on XOUT
+.subckt xo_bank2 PIN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 VDD VSS
+
+* fixed part, sized with the pin and block parasitics for CL = 5.1 pF at code 0
+xcfix PIN VSS sky130_fd_pr__cap_mim_m3_1 w=65.0 l=65.0 ; 8.5 pF
+
+* binary bits, 66 fF LSB
+xc0 PIN plate0 sky130_fd_pr__cap_mim_m3_1 w=5.59 l=5.59 ; 66 fF
+xc1 PIN plate1 sky130_fd_pr__cap_mim_m3_1 w=7.97 l=7.97 ; 132 fF
+xc2 PIN plate2 sky130_fd_pr__cap_mim_m3_1 w=11.34 l=11.34 ; 264 fF
+xc3 PIN plate3 sky130_fd_pr__cap_mim_m3_1 w=16.1 l=16.1 ; 528 fF
+xc4 PIN plate4 sky130_fd_pr__cap_mim_m3_1 w=22.83 l=22.83 ; 1.06 pF
+xc5 PIN plate5 sky130_fd_pr__cap_mim_m3_1 w=32.35 l=32.35 ; 2.11 pF
+xc6 PIN plate6 sky130_fd_pr__cap_mim_m3_1 w=45.81 l=45.81 ; 4.22 pF
+
+* switches, W in step with the bit so that w R_on C stays near 0.02
+xs0 plate0 TRIM0 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs1 plate1 TRIM1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs2 plate2 TRIM2 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xs3 plate3 TRIM3 VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xs4 plate4 TRIM4 VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.6 ps=32.6
+xs5 plate5 TRIM5 VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.6 ps=64.6
+xs6 plate6 TRIM6 VSS VSS sky130_fd_pr__nfet_01v8 w=64 l=0.15 ad=18.6 as=18.6 pd=129 ps=129
+
+* plate bias near mid-supply for off bits
+* The keepers run in weak inversion, so an off plate rides with its crest clamped near mid and its
+* valley at mid less twice the amplitude, which keeps every switch junction reverse-biased.
+xmidtop VDD VDD mid VSS sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; divider, tens of nA
+xmidbot mid mid VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xk0 plate0 TRIM0 mid VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; keeper, off with the bit
+xk1 plate1 TRIM1 mid VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xk2 plate2 TRIM2 mid VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xk3 plate3 TRIM3 mid VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xk4 plate4 TRIM4 mid VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xk5 plate5 TRIM5 mid VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xk6 plate6 TRIM6 mid VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+.ends xo_bank2

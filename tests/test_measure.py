@@ -1,0 +1,138 @@
+# Tests of the bench measurements
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import measure  # noqa: E402
+
+HERTZ = 25e6
+
+
+def write_table(path, time, columns):
+    data = np.column_stack([part for column in columns for part in (time, column)])
+    np.savetxt(path, data)
+
+
+def test_cycle_amplitudes_follow_a_known_envelope():
+    time = np.arange(0, 40 / HERTZ, 1 / (200 * HERTZ))
+    envelope = 0.4 + 0.02 * time / time[-1]
+    signal = 0.5 + envelope * np.sin(2 * np.pi * HERTZ * time)
+    amplitudes = measure.cycle_amplitudes(time, signal)
+    assert amplitudes[0] == pytest.approx(0.4, abs=2e-3)
+    assert amplitudes[-1] == pytest.approx(0.42, abs=2e-3)
+    assert np.all(np.diff(amplitudes) > 0)
+
+
+def test_frequency_and_duty_of_a_known_clock():
+    time = np.arange(0, 30 / HERTZ, 1 / (400 * HERTZ))
+    phase = (time * HERTZ) % 1
+    clock = np.where(phase < 0.3, 1.8, 0.0)
+    assert measure.frequency(time, clock, 0.9) == pytest.approx(HERTZ, rel=1e-4)
+    assert measure.duty(time, clock, 0.9) == pytest.approx(0.3, abs=0.01)
+    assert measure.duty(time, 1.8 - clock, 0.9) == pytest.approx(0.7, abs=0.01)
+
+
+def test_impedance_sign_and_load_capacitance():
+    time = np.arange(0, 50 / HERTZ, 1 / (100 * HERTZ))
+    omega = 2 * np.pi * HERTZ
+    current = 1e-3 * np.sin(omega * time)
+    load = 8e-12
+    resistance = -150.0
+    voltage = 1e-3 * (resistance * np.sin(omega * time) - np.cos(omega * time) / (omega * load))
+    value = measure.impedance(time, voltage, current, HERTZ)
+    assert value.real == pytest.approx(resistance, rel=1e-3)
+    assert measure.load_capacitance(value.imag, HERTZ) == pytest.approx(load, rel=1e-3)
+    with pytest.raises(measure.MeasureError):
+        measure.load_capacitance(-value.imag, HERTZ)
+
+
+def test_esr_grows_as_the_load_falls():
+    assert measure.esr(2e-12) == pytest.approx(160.0)
+    assert measure.esr(8e-12) == pytest.approx(62.5)
+
+
+def levels_of(rneg, amplitudes, esr=60.0):
+    return [{"amp": amp, "rneg": value, "esr": esr, "cl": 8e-12, "tail": 1e-4 * value / 100, "xout_min": 0.2}
+            for amp, value in zip(amplitudes, rneg)]
+
+
+def test_steady_point_interpolates_the_crossing():
+    point = measure.steady_point(levels_of([200, 100, 20], [0.3, 0.4, 0.5]))
+    assert point["amp"] == pytest.approx(0.45)
+    assert point["tail"] == pytest.approx(0.6e-4)
+
+
+def test_steady_point_fails_without_a_crossing():
+    with pytest.raises(measure.MeasureError):
+        measure.steady_point(levels_of([200, 150, 90], [0.3, 0.4, 0.5]))
+    with pytest.raises(measure.MeasureError):
+        measure.steady_point(levels_of([50, 40, 30], [0.3, 0.4, 0.5]))
+
+
+def drive_record(path, amplitudes, rneg, load=8e-12, step=1 / (60 * HERTZ)):
+    """A drive record whose levels have known XIN amplitudes and negative resistances."""
+    omega = 2 * np.pi * HERTZ
+    level = 40 / HERTZ
+    time = np.arange(0, level * (len(amplitudes) + 1), step)
+    index = np.minimum((time // level).astype(int), len(amplitudes))
+    drive = np.array([0.0, *[amp * omega * 16e-12 for amp in amplitudes]])[index]
+    current = drive * np.sin(omega * time)
+    pins = drive * (-np.array([0.0, *rneg])[index] * np.sin(omega * time) - np.cos(omega * time) / (omega * load))
+    xin = 0.5 + np.array([0.0, *amplitudes])[index] * np.sin(omega * time + np.pi)
+    xout = xin - pins
+    tail = np.array([5e-4, 3e-4, 2e-4, 1e-4][:len(amplitudes) + 1])[index]
+    write_table(path, time, [xin, xout, current, tail, drive])
+
+
+def test_measure_drive_finds_the_known_point(tmp_path):
+    drive_record(tmp_path / "drive.txt", [0.3, 0.4, 0.5], [200.0, 100.0, 20.0])
+    figures = measure.measure_drive(tmp_path)
+    assert figures["esr_ohm"] == pytest.approx(62.5, rel=1e-2)
+    assert figures["amp_v"] == pytest.approx(0.4 + 0.1 * 37.5 / 80, abs=5e-3)
+    assert figures["cl_pf"] == pytest.approx(8.0, rel=1e-2)
+    assert figures["tail_fraction"] == pytest.approx((2e-4 + (37.5 / 80) * (1e-4 - 2e-4)) / 5e-4, rel=2e-2)
+
+
+def test_measure_drive_rejects_missing_and_garbled_records(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.measure_drive(tmp_path)
+    (tmp_path / "drive.txt").write_text("0 1 0 2\nnot numbers\n")
+    with pytest.raises(measure.MeasureError):
+        measure.measure_drive(tmp_path)
+
+
+def test_measure_top_on_a_known_oscillation(tmp_path):
+    time = np.arange(0, 30e-6, 1 / (100 * HERTZ))
+    xin = 0.5 + 0.42 * np.sin(2 * np.pi * HERTZ * time)
+    xout = 0.5 - 0.34 * np.sin(2 * np.pi * HERTZ * time)
+    clock = np.where((time * HERTZ) % 1 < 0.48, 1.8, 0.0)
+    supply = np.full_like(time, -300e-6)
+    write_table(tmp_path / "top.txt", time, [xin, xout, clock, supply])
+    figures = measure.measure_top(tmp_path, 1.8, 20e-6)
+    assert figures["amp_v"] == pytest.approx(0.42, abs=2e-3)
+    assert figures["envelope_pct"] < 0.5
+    assert figures["freq_mhz"] == pytest.approx(25.0, rel=1e-4)
+    assert figures["idd_ua"] == pytest.approx(300.0)
+    assert figures["duty_pct"] == pytest.approx(48.0, abs=0.5)
+    assert figures["xout_min_v"] == pytest.approx(0.16, abs=2e-3)
+
+
+def test_measure_top_sees_a_squegging_envelope(tmp_path):
+    time = np.arange(0, 30e-6, 1 / (100 * HERTZ))
+    envelope = 0.42 * (1 + 0.03 * np.sin(2 * np.pi * 60e3 * time))
+    xin = 0.5 + envelope * np.sin(2 * np.pi * HERTZ * time)
+    clock = np.where((time * HERTZ) % 1 < 0.5, 1.8, 0.0)
+    write_table(tmp_path / "top.txt", time, [xin, xin, clock, np.full_like(time, -1e-4)])
+    assert measure.measure_top(tmp_path, 1.8, 20e-6)["envelope_pct"] == pytest.approx(6.0, rel=0.1)
+
+
+def test_measure_top_rejects_a_dead_clock(tmp_path):
+    time = np.arange(0, 30e-6, 1 / (100 * HERTZ))
+    xin = 0.5 + 0.42 * np.sin(2 * np.pi * HERTZ * time)
+    write_table(tmp_path / "top.txt", time, [xin, xin, np.zeros_like(time), np.full_like(time, -1e-4)])
+    with pytest.raises(measure.MeasureError):
+        measure.measure_top(tmp_path, 1.8, 20e-6)
