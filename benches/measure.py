@@ -175,17 +175,28 @@ def measure_top(folder, vdd, window):
             "xout_min_v": float(table["xout"][inside].min())}
 
 
+def measure_duty(folder, vdd):
+    table = read_wrdata(Path(folder, "duty.txt"), ["clk"])
+    return {"duty_pct": 100 * duty(table["time"], table["clk"], vdd / 2)}
+
+
+def supply_volts():
+    if "SIGNOFF_VDD" not in os.environ:
+        raise MeasureError("SIGNOFF_VDD is not set")
+    return float(os.environ["SIGNOFF_VDD"])
+
+
 def main():
-    if len(sys.argv) != 2 or sys.argv[1] not in ("drive", "top"):
-        sys.exit("usage: measure.py drive|top (in a signoff run folder)")
+    if len(sys.argv) != 2 or sys.argv[1] not in ("drive", "top", "duty"):
+        sys.exit("usage: measure.py drive|top|duty (in a signoff run folder)")
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
         if sys.argv[1] == "drive":
             figures = measure_drive(folder)
+        elif sys.argv[1] == "top":
+            figures = measure_top(folder, supply_volts(), 20e-6)
         else:
-            if "SIGNOFF_VDD" not in os.environ:
-                raise MeasureError("SIGNOFF_VDD is not set")
-            figures = measure_top(folder, float(os.environ["SIGNOFF_VDD"]), 20e-6)
+            figures = measure_duty(folder, supply_volts())
     except MeasureError as error:
         sys.exit(f"measure.py {sys.argv[1]}: {error}")
     for name, value in figures.items():

@@ -37,3 +37,53 @@ Drive bench frequency estimate
 ------------------------------
 
 The first drive measurement found its frequency from the drive current's zero crossings over the whole record, including the rest with no drive, where numerical noise crosses zero. The negative resistance came out non-monotonic in amplitude. The frequency is now taken from each level alone.
+
+XOUT headroom at code 0
+-----------------------
+
+With a 32 um by 1 um gain device, XOUT's valley came down to 33 mV at code 0 at tt, where the loop runs the tail at only 50 uA and XIN's mean falls with it. The gain device is now 24 um by 1 um, which keeps the valley at 54 mV or more at every corner. That cost start margin (3.33 at ss_hot), so xo_bias's PLIM branch was raised from 10 to 12 uA, which gives an I_max near 600 uA and a start ratio of 3.55 at ss_hot.
+
+Model bins and multipliers
+--------------------------
+
+A pull-up drawn at L = 40 um gave "could not find a valid modelname", because the kit's bins stop at L = 20 um, so two 20 um devices are stacked. The kit's MOSFET and MIM subcircuits accept ``mult`` but ignore it in both model libraries, so a device given ``mult=4`` simulates as one unit. Every block uses ``nf`` with the total width, or repeats the device.
+
+Start device of the reference
+-----------------------------
+
+At -40 C the weak pull-up of the start-up branch beat a single-unit pull-down, and the start device stayed partly on while the reference ran. The pull-down is now four units of the core's diode, and the pull-up is two stacked 0.42 um by 20 um devices.
+
+CTAT slope and loop of the reference
+------------------------------------
+
+V_GS at a PTAT current in moderate inversion drifts only about -0.35 mV/K, which was too weak to cancel the PTAT part. The sense device was moved to weak inversion (W = 20 um, gm/ID 24). A resistor across the beta multiplier's diode, tried as a single-loop alternative, came out stronger than PTAT and had stray states, so it was dropped. The CTAT loop then oscillated as a relaxation oscillator, because both of its nodes are high-impedance. A 0.8 pF Miller capacitor with a 300 kOhm zero resistor across the sense device gives 72 to 82 degrees of margin.
+
+Mismatch of the output diodes
+-----------------------------
+
+Feeding the PBIAS and PLIM diodes from NBIAS added about 6 % of current mismatch through a 2 um by 1 um pair. They are fed from a second copy of the set-point sum through a long 8 um by 4 um NMOS diode instead, for 1 uA more.
+
+Reference bench integration
+---------------------------
+
+The step ratio read 0.93 at ss_hot because trapezoidal integration rang on the sensed load current after the supply step, so refstart integrates with Gear (it holds no resonator). A ``meas avg`` whose window ended at the last time point failed with "out of interval", so the bench reads the current with ``find ... at``.
+
+Buffer headroom and slew at ss_cold
+-----------------------------------
+
+A resistor-tail PMOS pair at L = 0.5 um with diode loads gave 62 % duty at ss_cold, because its tail had only 50 mV of headroom at 1.62 V and -40 C and its current swung five times with the tail node. A PMOS current tail with a 20 um pair gave 66 to 76 %, because the 130 fF tail node followed XIN into its valley and could not recharge at the input's slope. A five-transistor comparator with a mirror load gave 42.5 to 57 %, because its 1.4 V output slewed on about 4 uA. The buffer now uses a 24 um by 0.15 um PMOS pair, whose lower |Vth| keeps the tail saturated, into low-swing diode loads followed by a current comparison and a restoring inverter.
+
+Buffer symmetry and mismatch
+----------------------------
+
+The diode on the side that the pair turned off collapsed and recovered late, which moved the next edge, worst at 0.6 V of amplitude. Each diode now keeps about 2.9 uA from a small source. The duty cycle's mismatch sigma was 2.4 % at 0.3 V, set mostly by 0.65 um by 0.5 um NMOS mirrors. Larger mirrors in stronger inversion and 1.2 times the current brought it to 0.9 %. A set-reset latch meant to cancel the mirror path's asymmetry added a gate delay of its own and gave 46.8 to 48 % at ss_cold, so it was dropped.
+
+Duty bench accuracy
+-------------------
+
+At the default reltol and 0.8 ns steps the clock edges landed up to 0.3 ns late and the duty cycle read 0.7 % low against 0.1 ns steps, so the duty bench sets reltol to 1e-4. The supply ramp kicks the mean filter by about 10 mV through the pair's gate capacitance, and a run that stopped at 14 us read 0.15 to 0.25 % high, so the bench runs to 20 us. Driving XIN through 1 kOhm into about 16 pF made a 10 MHz pole that left only 37 % of the amplitude at XIN, so the bench drives it through 50 Ohm.
+
+Bank bias node with the supply off
+----------------------------------
+
+The load bank's plate-bias node is set by two long NMOS diodes, so it has no DC path while VDD is still at 0 V, and a transient that starts from a supply ramp meets a singular matrix at the ss corners. The duty bench therefore loads XIN with 14 pF of MIM in place of the bank. The benches that run the whole circuit start from a settled supply and are not affected.

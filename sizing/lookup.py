@@ -13,8 +13,11 @@ def load(device, corner="tt"):
 
 def at_gm_id(table, length, gm_id):
     """Interpolate every column at one gm/ID on the falling branch of one length."""
-    peak = np.argmax(table[np.isclose(table[:, 0], length)][:, 3])
-    rows = table[np.isclose(table[:, 0], length)][peak:]
+    rows = table[np.isclose(table[:, 0], length)]
+
+    # Skip the leakage floor, where short pfets show a false gm/ID peak
+    rows = rows[rows[:, 2] >= 1e-9]
+    rows = rows[np.argmax(rows[:, 3]):]
     order = np.argsort(rows[:, 3])
     return {name: float(np.interp(gm_id, rows[order, 3], rows[order, column]))
             for column, name in enumerate(["l_um", "vgs", "id_per_um", "gm_id", "gm_gds", "cgg_per_um_ff", "vth"])}

@@ -136,3 +136,17 @@ def test_measure_top_rejects_a_dead_clock(tmp_path):
     write_table(tmp_path / "top.txt", time, [xin, xin, np.zeros_like(time), np.full_like(time, -1e-4)])
     with pytest.raises(measure.MeasureError):
         measure.measure_top(tmp_path, 1.8, 20e-6)
+
+
+def test_measure_duty_of_a_known_clock(tmp_path):
+    time = np.arange(0, 1e-6, 1 / (200 * HERTZ))
+    clock = np.where((time * HERTZ) % 1 < 0.53, 1.62, 0.0)
+    write_table(tmp_path / "duty.txt", time, [clock])
+    assert measure.measure_duty(tmp_path, 1.62)["duty_pct"] == pytest.approx(53.0, abs=0.3)
+    write_table(tmp_path / "duty.txt", time, [1.62 - clock])
+    assert measure.measure_duty(tmp_path, 1.62)["duty_pct"] == pytest.approx(47.0, abs=0.3)
+
+
+def test_measure_duty_rejects_a_missing_record(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.measure_duty(tmp_path, 1.8)

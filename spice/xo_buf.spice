@@ -1,0 +1,40 @@
+* xo_buf clock squaring buffer
+
+.subckt xo_buf XIN CLK VDD VSS
+
+* mean of XIN, tau 5.9 us
+xrmean XIN mean VSS sky130_fd_pr__res_xhigh_po w=0.35 l=440 $ 3.2 MOhm
+xcmean mean VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF
+
+* local bias
+xrbias bias VSS VSS sky130_fd_pr__res_high_po w=0.35 l=130 $ 130 kOhm
+xmbias bias bias VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ gm/ID 9, 4.6 uA
+
+* input pair
+* The pair is drawn at minimum length because its |Vth| is about 0.2 V lower there, which is
+* what keeps the tail source in saturation at 1.62 V and -40 C with XIN's mean up to 0.55 V.
+xmtail tail bias VDD VDD sky130_fd_pr__pfet_01v8 w=15 l=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ gm/ID 10, 18 uA
+xmp1 signal XIN tail VDD sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ gm/ID 15, 9 uA
+xmp2 reference mean tail VDD sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ gm/ID 15, 9 uA
+xmn1 signal signal VSS VSS sky130_fd_pr__nfet_01v8 w=1.6 l=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ gm/ID 8, 12 uA
+xmn2 reference reference VSS VSS sky130_fd_pr__nfet_01v8 w=1.6 l=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ gm/ID 8, 12 uA
+
+* Keep a small current in both diodes so that the side which the pair turns off does not
+* collapse and recover late at the next crossing.
+xmkeep1 signal bias VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ gm/ID 8, 2.9 uA
+xmkeep2 reference bias VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ gm/ID 8, 2.9 uA
+
+* current comparison
+xmn3 compare signal VSS VSS sky130_fd_pr__nfet_01v8 w=1.6 l=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ gm/ID 8, 12 uA
+xmn4 mirror reference VSS VSS sky130_fd_pr__nfet_01v8 w=1.6 l=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ gm/ID 8, 12 uA
+xmp4 mirror mirror VDD VDD sky130_fd_pr__pfet_01v8 w=5.4 l=1 ad=1.566 as=1.566 pd=11.38 ps=11.38 $ gm/ID 7.5, 12 uA
+xmp3 compare mirror VDD VDD sky130_fd_pr__pfet_01v8 w=5.4 l=1 ad=1.566 as=1.566 pd=11.38 ps=11.38 $ gm/ID 7.5, 12 uA
+
+* restoring inverter
+xmn5 restore compare VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ trip near VDD/2
+xmp5 restore compare VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ trip near VDD/2
+
+* clock driver
+xdrive restore VSS VSS VDD VDD CLK sky130_fd_sc_hd__clkbuf_4
+
+.ends xo_buf
