@@ -15,7 +15,7 @@ from measure import MeasureError, read_wrdata  # noqa: E402
 def main():
     if len(sys.argv) != 3:
         sys.exit("usage: plot_top.py RUN_FOLDER OUTPUT.png")
-    records = sorted(Path(sys.argv[1]).glob("**/top/**/top.txt"))
+    records = sorted(Path(sys.argv[1]).glob("**/top.txt"), key=lambda path: (path.parent.name != "tt", str(path)))
     if not records:
         sys.exit(f"plot_top.py: no top.txt under {sys.argv[1]}")
     try:
