@@ -136,5 +136,5 @@ The AC-coupled detector and the current-output OTA were reviewed against the spe
    * - C7
      - A proportional loop settles with a time constant of 40 to 110 us, so the top bench's run time was not known.
      - Minor
-     - The top bench presets the motional current from the code and runs 150 us at 100 points a period, which took about 2 CPU-minutes at tt.
+     - The top bench presets the motional current from the code and runs 150 us at 100 points a period, which takes about 4.5 CPU-minutes at tt with the whole circuit.
      - top at every corner (amplitude_hold)

@@ -1,7 +1,7 @@
 * xo_bank2 load capacitor bank on XOUT
 .subckt xo_bank2 PIN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 VDD VSS
 
-* fixed part, sized with the pin and block parasitics for CL = 5.1 pF at code 0
+* fixed part, with the pins and blocks for a CL near 5 pF at code 0 (4.7 pF at tt)
 xcfix PIN VSS sky130_fd_pr__cap_mim_m3_1 w=65.0 l=65.0 ; 8.5 pF
 
 * binary bits, 66 fF LSB
@@ -13,7 +13,7 @@ xc4 PIN plate4 sky130_fd_pr__cap_mim_m3_1 w=22.83 l=22.83 ; 1.06 pF
 xc5 PIN plate5 sky130_fd_pr__cap_mim_m3_1 w=32.35 l=32.35 ; 2.11 pF
 xc6 PIN plate6 sky130_fd_pr__cap_mim_m3_1 w=45.81 l=45.81 ; 4.22 pF
 
-* switches, W in step with the bit so that w R_on C stays near 0.02
+* switches, width in step with the bit
 xs0 plate0 TRIM0 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xs1 plate1 TRIM1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xs2 plate2 TRIM2 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
