@@ -87,3 +87,8 @@ Bank bias node with the supply off
 ----------------------------------
 
 The load bank's plate-bias node is set by two long NMOS diodes, so it has no DC path while VDD is still at 0 V, and a transient that starts from a supply ramp meets a singular matrix at the ss corners. The duty bench therefore loads XIN with 14 pF of MIM in place of the bank. The benches that run the whole circuit start from a settled supply and are not affected.
+
+Detector bias node and set-point
+--------------------------------
+
+The gate resistor of the peak follower returned the carrier into the replica's gate node, whose impedance is about three times that resistor, so the bias node swung 0.59 V pp and the set-point moved by 35 to 43 mV with amplitude. A 5 pF MIM now holds the node to VSS. With the node held, the drive bench's amplitude fell from about 0.44 to 0.40 V at tt, because the detector's gain is about 0.70 and not 0.85, so R_set was raised from 210 to 245 kOhm, which gives 0.42 to 0.46 V over the corners. The OTA's 8 um pair left its tail only 60 to 93 mV of headroom at ss_cold, so the pair is 24 um wide.
