@@ -1,9 +1,9 @@
 * graxtal oscillator top
 .subckt graxtal XIN XOUT CLK TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 VDD VSS
-xbias PLIM PBIAS NBIAS VDD VSS xo_bias
+xbias PLIM PDET POTA NBIAS VDD VSS xo_bias
 xamp XIN XOUT PSTV PLIM VDD VSS xo_amp
-xdet XIN VDET VREP PBIAS NBIAS VDD VSS xo_det
-xota VDET VREP PSTV PLIM PBIAS VDD VSS xo_ota
+xdet XIN VDET VREP PDET NBIAS VDD VSS xo_det
+xota VDET VREP PSTV POTA VDD VSS xo_ota
 xbank1 XIN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 VDD VSS xo_bank1
 xbank2 XOUT TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 VDD VSS xo_bank2
 xbuf XIN CLK VDD VSS xo_buf
@@ -13,7 +13,8 @@ cwxin XIN VSS 150f ; estimate, pin to amplifier, banks, detector and buffer
 cwxout XOUT VSS 150f ; estimate, pin to amplifier and bank
 cwpstv PSTV VSS 20f ; estimate, OTA to starving device
 cwplim PLIM VSS 30f ; estimate, reference to limiter
-cwpbias PBIAS VSS 30f ; estimate, reference to detector and OTA
+cwpdet PDET VSS 20f ; estimate, reference to detector
+cwpota POTA VSS 20f ; estimate, reference to OTA
 cwnbias NBIAS VSS 20f ; estimate, reference to detector
 cwvdet VDET VSS 10f ; estimate, detector to OTA
 cwvrep VREP VSS 10f ; estimate, detector to OTA

@@ -1,5 +1,5 @@
 * Beta-multiplier bias reference
-.subckt xo_bias PLIM PBIAS NBIAS VDD VSS
+.subckt xo_bias PLIM PDET POTA NBIAS VDD VSS
 
 * beta multiplier
 XM1 ptat_n ptat_n VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gm/ID 19, 0.27 uA
@@ -32,18 +32,18 @@ XC1 ctat_zero ctat_drain sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1 $ 0.8 pF, 72 
 * set-point sum
 * With 3.5 ctat units against one ptat unit, I_d times a res_high_po resistance
 * falls by 4 to 6 % from -40 to 85 C, which offsets the detector's rising offset.
+* The sum is sourced into a diode inside xo_det, so that the copy that sets the
+* amplitude sits beside its reference.
 XM14 NBIAS ptat_p VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=4 nf=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ copy of XM3
 XM15 NBIAS ctat_p VDD VDD sky130_fd_pr__pfet_01v8 W=10.5 L=4 nf=7 ad=3.045 as=3.045 pd=21.58 ps=21.58 $ 3.5 units of XM8
-XM16 NBIAS NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gm/ID 19, 1 uA
 
-* output diodes
-* Feed the PMOS diodes from a second copy of the sum with long devices and not
-* from NBIAS, because a 2/1 um pair adds about 6 % of current mismatch.
+* output sinks
+* Feed the sinks from a second copy of the sum with long devices. Each sink pulls its
+* current out of a diode inside the block that it biases.
 XM17 mirror_n ptat_p VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=4 nf=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ copy of XM14
 XM18 mirror_n ctat_p VDD VDD sky130_fd_pr__pfet_01v8 W=10.5 L=4 nf=7 ad=3.045 as=3.045 pd=21.58 ps=21.58 $ copy of XM15
 XM19 mirror_n mirror_n VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ gm/ID 20, 1 uA
-XM20 PBIAS mirror_n VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ copy of XM19
-XM21 PBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ gm/ID 15, 1 uA
-XM22 PLIM mirror_n VSS VSS sky130_fd_pr__nfet_01v8 W=96 L=4 nf=12 ad=27.84 as=27.84 pd=192.7 ps=192.7 $ twelve units of XM19
-XM23 PLIM PLIM VDD VDD sky130_fd_pr__pfet_01v8 W=4.5 L=0.5 nf=1 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ gm/ID 9, 12 uA
+XM20 PDET mirror_n VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ copy of XM19, detector replica
+XM21 POTA mirror_n VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=4 nf=2 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ two units of XM19, OTA tail and bleed
+XM22 PLIM mirror_n VSS VSS sky130_fd_pr__nfet_01v8 W=96 L=4 nf=12 ad=27.84 as=27.84 pd=192.7 ps=192.7 $ twelve units of XM19, limiter
 .ends
