@@ -25,8 +25,13 @@ sim:
 unit:
 	$(PYTHON) -m pytest -q tests
 
+# Draw the oscillator core into build/gds
+.PHONY: layout
+layout:
+	$(PYTHON) layout/draw_core.py
+
 # Run every configuration whole; SIGNOFF FAIL and ERROR exit non-zero
-signoff:
+signoff: layout
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  signoff run $$config -j $(JOBS) || exit 1; \
