@@ -1,35 +1,50 @@
 * drive: regulated negative resistance under a driven sine
 .include xtal.spice
 .include ../spice/graxtal.spice
-.param code=127 fdrive=25.016e6 rest=6u level=16u
-.param c1est={8.7p + code*53f}
+.param code=127 fdrive=25.016e6 rest=6u level=12u
+.param zxin=750
 
 * supply and trim
 vsup vdd 0 {vdd}
 xtrim t0 t1 t2 t3 t4 t5 t6 vdd 0 trim_drive code={code}
 
-* IP, board and clock load
-xdut xin xout clk t0 t1 t2 t3 t4 t5 t6 vdd 0 graxtal
+* IP with an ammeter in the gain device's ground, board and clock load
+xdut xin xout clk t0 t1 t2 t3 t4 t5 t6 vdd 0 vssamp graxtal_core
+vtail vssamp 0 0
 xpads xin xout 0 board
 cclk clk 0 100f
 
-* sine current in place of the crystal, after a rest, stepped through six XIN amplitudes
-* The ammeter vmeter sits after the drive's own 1 MOhm, so the measured current is the circuit's own.
-.param unit={6.2832*fdrive*c1est}
-.param i1={0.30*unit} i2={0.35*unit} i3={0.40*unit} i4={0.45*unit} i5={0.50*unit} i6={0.55*unit}
-.param t1={rest} t2={t1+level} t3={t2+level} t4={t3+level} t5={t4+level} t6={t5+level} t7={t6+level}
-venv env 0 pwl(0 0 {t1} 0 {t1+0.2u} {i1} {t2} {i1} {t2+0.2u} {i2} {t3} {i2} {t3+0.2u} {i3} {t4} {i3}
-+ {t4+0.2u} {i4} {t5} {i4} {t5+0.2u} {i5} {t6} {i5} {t6+0.2u} {i6} {t7} {i6})
+* sine current in place of the crystal, after a rest, stepped through ten XIN amplitudes
+* The levels crowd where the loop regulates, because the amplifier's current falls from
+* full to zero within about 100 mV of XIN amplitude and a coarse step straddles the knee.
+* Each level's current is its amplitude over XIN's impedance, measured at the start.
+.param a1=0.34 a2=0.38 a3=0.40 a4=0.415 a5=0.43 a6=0.445 a7=0.46 a8=0.475 a9=0.49 a10=0.52
+.param t1={rest} t2={t1+level} t3={t2+level} t4={t3+level} t5={t4+level} t6={t5+level}
++ t7={t6+level} t8={t7+level} t9={t8+level} t10={t9+level} t11={t10+level}
+venv env 0 pwl(0 0 {t1} 0
++ {t1+0.2u} {a1/zxin} {t2} {a1/zxin} {t2+0.2u} {a2/zxin} {t3} {a2/zxin}
++ {t3+0.2u} {a3/zxin} {t4} {a3/zxin} {t4+0.2u} {a4/zxin} {t5} {a4/zxin}
++ {t5+0.2u} {a5/zxin} {t6} {a5/zxin} {t6+0.2u} {a6/zxin} {t7} {a6/zxin}
++ {t7+0.2u} {a7/zxin} {t8} {a7/zxin} {t8+0.2u} {a8/zxin} {t9} {a8/zxin}
++ {t9+0.2u} {a9/zxin} {t10} {a9/zxin} {t10+0.2u} {a10/zxin} {t11} {a10/zxin})
 bdrive xout drive i = v(env)*sin(6.283185307*fdrive*time)
+iprobe xout drive dc 0 ac 1
 rdrive xout drive 1meg
 vmeter drive xin 0
 
 .options method=trap
-.tran 0.8n {t7} 0 0.8n
 .control
-save v(xin) v(xout) v(env) i(vmeter) @m.xdut.xamp.xstarve.msky130_fd_pr__pfet_01v8[id]
-run
-let tail = @m.xdut.xamp.xstarve.msky130_fd_pr__pfet_01v8[id]
-wrdata drive.txt v(xin) v(xout) i(vmeter) tail v(env)
+* Measure XIN's impedance to the drive with the loop at its start state
+op
+ac lin 1 25.016e6 25.016e6
+let zmeasured = mag(v(xin)/i(vmeter))
+echo "XIN impedance to the drive: $&zmeasured Ohm"
+alterparam zxin = $&zmeasured
+reset
+
+* Step the drive
+save v(xin) v(xout) v(env) i(vmeter) i(vtail)
+tran 0.8n 126u 0 0.8n
+wrdata drive.txt v(xin) v(xout) i(vmeter) i(vtail) v(env)
 .endc
 .end

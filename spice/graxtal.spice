@@ -1,7 +1,13 @@
 * graxtal oscillator top
 .subckt graxtal XIN XOUT CLK TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 VDD VSS
+xcore XIN XOUT CLK TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 VDD VSS VSS graxtal_core
+.ends graxtal
+
+* The gain device's ground is a port of its own here, so that a testbench can read the
+* amplifier's current with an ammeter. graxtal ties it to VSS.
+.subckt graxtal_core XIN XOUT CLK TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 VDD VSS VSSAMP
 xbias PLIM PDET POTA NBIAS VDD VSS xo_bias
-xamp XIN XOUT PSTV PLIM VDD VSS xo_amp
+xamp XIN XOUT PSTV PLIM VDD VSSAMP xo_amp
 xdet XIN VDET VREP PDET NBIAS VDD VSS xo_det
 xota VDET VREP PSTV POTA VDD VSS xo_ota
 xbank1 XIN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 VDD VSS xo_bank1
@@ -18,4 +24,4 @@ cwpota POTA VSS 20f ; estimate, reference to OTA
 cwnbias NBIAS VSS 20f ; estimate, reference to detector
 cwvdet VDET VSS 10f ; estimate, detector to OTA
 cwvrep VREP VSS 10f ; estimate, detector to OTA
-.ends graxtal
+.ends graxtal_core

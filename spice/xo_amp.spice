@@ -18,6 +18,11 @@ xdiode PSTV PSTV top VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.
 * starving device, 50 times xdiode
 xstarve XOUT PSTV stack VDD sky130_fd_pr__pfet_01v8 w=200 l=0.5 nf=50 ad=29 as=29.58 pd=214.5 ps=218.8
 
-* gate bias from the drain, about 1 MOhm
-xbias XOUT XIN VSS sky130_fd_pr__res_xhigh_po w=0.35 l=147
+* gate bias from the drain, about 1 MOhm in six segments as drawn
+xbias1 XOUT bias1 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=24.5
+xbias2 bias1 bias2 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=24.5
+xbias3 bias2 bias3 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=24.5
+xbias4 bias3 bias4 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=24.5
+xbias5 bias4 bias5 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=24.5
+xbias6 bias5 XIN VSS sky130_fd_pr__res_xhigh_po w=0.35 l=24.5
 .ends xo_amp

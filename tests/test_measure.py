@@ -73,6 +73,34 @@ def test_steady_point_fails_without_a_crossing():
         measure.steady_point(levels_of([50, 40, 30], [0.3, 0.4, 0.5]))
 
 
+# XIN amplitudes of the drive bench's levels
+BENCH_LEVELS = [0.34, 0.38, 0.40, 0.415, 0.43, 0.445, 0.46, 0.475, 0.49, 0.52]
+
+
+def knee_levels(amplitudes, slope=6000.0, full=560.0, start=0.36):
+    """Levels of a proportional loop whose tail current clips at zero, and the amplitude where -Re(Z) meets the ESR."""
+    esr = 61.3
+    levels = []
+    for amp in amplitudes:
+        tail = max(0.0, full - slope * (amp - start))
+        levels.append({"amp": amp, "rneg": 0.525 * tail - 6.0, "esr": esr, "cl": 8.4e-12, "tail": tail * 1e-6,
+                       "xout_min": 0.2})
+    return levels, start + (full - (esr + 6.0) / 0.525) / slope
+
+
+def test_steady_point_near_the_knee_holds_on_the_bench_grid():
+    levels, answer = knee_levels(BENCH_LEVELS)
+    assert measure.steady_point(levels)["amp"] == pytest.approx(answer, abs=1e-3)
+    for slope in (4000.0, 5000.0, 8000.0, 9000.0):
+        levels, answer = knee_levels(BENCH_LEVELS, slope=slope)
+        assert measure.steady_point(levels)["amp"] == pytest.approx(answer, abs=5e-3)
+
+
+def test_steady_point_straddles_the_knee_on_a_coarse_grid():
+    levels, answer = knee_levels([0.30, 0.35, 0.40, 0.45, 0.50, 0.55], slope=9000.0)
+    assert measure.steady_point(levels)["amp"] - answer > 5e-3
+
+
 def drive_record(path, amplitudes, rneg, load=8e-12, step=1 / (60 * HERTZ)):
     """A drive record whose levels have known XIN amplitudes and negative resistances."""
     omega = 2 * np.pi * HERTZ

@@ -1,0 +1,46 @@
+# Tests of the mismatch record
+
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import mismatch_report  # noqa: E402
+
+
+def write_values(path, rows):
+    lines = ["row,where,value,unit,netlist"] + [f"{row},{where},{value},V,schematic" for row, where, value in rows]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_statistics_of_known_samples(tmp_path):
+    write_values(tmp_path / "values.csv", [
+        ("amplitude", "ss_cold code=127", 0.44),
+        ("amplitude_mismatch", "ss_cold code=127 sample 1", 0.40),
+        ("amplitude_mismatch", "ss_cold code=127 sample 2", 0.50),
+        ("amplitude_mismatch", "ss_cold code=127 sample 3", 0.45),
+        ("amplitude_mismatch", "ff_hot code=127 sample 1", 0.62),
+        ("amplitude_mismatch", "ff_hot code=127 sample 2", 0.52),
+    ])
+    groups = mismatch_report.read_samples(tmp_path / "values.csv")
+    assert sorted(groups) == [("amplitude_mismatch", "ff_hot code=127"), ("amplitude_mismatch", "ss_cold code=127")]
+    figures = mismatch_report.statistics(groups[("amplitude_mismatch", "ss_cold code=127")])
+    assert figures["mean"] == pytest.approx(0.45)
+    assert figures["sigma"] == pytest.approx(0.05)
+    assert (figures["min"], figures["max"], figures["count"]) == (0.40, 0.50, 3)
+    text = mismatch_report.table(groups, {"amplitude_mismatch": (0.3, 0.6)})
+    assert "| amplitude_mismatch | ff_hot code=127 | 2 | 0.52 | 0.62 | 0.57 |" in text
+    assert text.splitlines()[2].endswith("| 1 |")
+    assert text.splitlines()[3].endswith("| 0 |")
+
+
+def test_missing_and_garbled_values_fail(tmp_path):
+    with pytest.raises(mismatch_report.ReportError):
+        mismatch_report.read_samples(tmp_path / "values.csv")
+    write_values(tmp_path / "values.csv", [("amplitude_mismatch", "tt sample 1", "nan?")])
+    with pytest.raises(mismatch_report.ReportError):
+        mismatch_report.read_samples(tmp_path / "values.csv")
+    write_values(tmp_path / "values.csv", [("amplitude", "tt", 0.4)])
+    with pytest.raises(mismatch_report.ReportError):
+        mismatch_report.read_samples(tmp_path / "values.csv")
