@@ -2,7 +2,7 @@
 .include xtal.spice
 .include ../spice/graxtal.spice
 .param code=127 apreset=0.44 tstop=150u
-.param c1est={8.7p + code*53f} ipreset={apreset*6.2832*25.016e6*c1est}
+.param c1est={8.5p + code*42f} ipreset={apreset*6.2832*25.016e6*c1est}
 .param tsave={tstop-24u}
 
 * supply and trim

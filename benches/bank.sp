@@ -1,0 +1,69 @@
+* bank: load capacitance and crystal pulling at every trim code
+.include xtal.spice
+.include ../spice/graxtal.spice
+.param code=0
+
+* supply and trim
+vsup vdd 0 {vdd}
+xtrim t0 t1 t2 t3 t4 t5 t6 vdd 0 trim_drive code={code}
+
+* IP with the crystal removed, board and clock load
+xdut xin xout clk t0 t1 t2 t3 t4 t5 t6 vdd 0 graxtal
+xpads xin xout 0 board
+cclk clk 0 100f
+
+* test current between the pins, through 1 MOhm of its own
+iac xout drive dc 0 ac 1
+rac xout drive 1meg
+vmeter drive xin 0
+
+* Each code is set by altering the gains of the trim drivers, so the circuit is parsed once
+* and keeps one mismatch draw. Re-parsing it for every code with alterparam and reset took
+* two thirds of the run.
+.control
+
+* table of code, CL in pF and pulling in ppm of the series frequency
+set wr_singlescale
+set wr_vecnames
+setplot new
+set table = $curplot
+let code = vector(128)
+let cl_pf = vector(128)
+let pull_ppm = vector(128)
+setscale code
+
+* crystal and test frequency
+let hertz = 25.016e6
+let motional = 6e-15
+let shunt = 2e-12
+
+* sweep the codes
+let index = 0
+while index < 128
+  let level = floor(index/1) - 2*floor(index/2)
+  alter @e.xtrim.xbit0.edrive[gain] = $&level
+  let level = floor(index/2) - 2*floor(index/4)
+  alter @e.xtrim.xbit1.edrive[gain] = $&level
+  let level = floor(index/4) - 2*floor(index/8)
+  alter @e.xtrim.xbit2.edrive[gain] = $&level
+  let level = floor(index/8) - 2*floor(index/16)
+  alter @e.xtrim.xbit3.edrive[gain] = $&level
+  let level = floor(index/16) - 2*floor(index/32)
+  alter @e.xtrim.xbit4.edrive[gain] = $&level
+  let level = floor(index/32) - 2*floor(index/64)
+  alter @e.xtrim.xbit5.edrive[gain] = $&level
+  let level = floor(index/64) - 2*floor(index/128)
+  alter @e.xtrim.xbit6.edrive[gain] = $&level
+  ac lin 1 25.016e6 25.016e6
+  set sweep = $curplot
+  let reactance = imag((v(xin) - v(xout))/i(vmeter))
+  setplot $table
+  let cl_pf[index] = -1e12/(2*pi*hertz*{$sweep}.reactance)
+  let pull_ppm[index] = 1e6*motional/(2*(shunt + 1e-12*cl_pf[index]))
+  destroy $sweep
+  let index = index + 1
+end
+
+wrdata bank.txt cl_pf pull_ppm
+.endc
+.end
