@@ -1,4 +1,4 @@
-# Tests of the mismatch record
+# Tests of the mismatch and crossing records
 
 import sys
 from pathlib import Path
@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
-import mismatch_report  # noqa: E402
+import records  # noqa: E402
 
 
 def write_values(path, rows):
@@ -23,24 +23,38 @@ def test_statistics_of_known_samples(tmp_path):
         ("amplitude_mismatch", "ff_hot code=127 sample 1", 0.62),
         ("amplitude_mismatch", "ff_hot code=127 sample 2", 0.52),
     ])
-    groups = mismatch_report.read_samples(tmp_path / "values.csv")
+    groups = records.read_samples(tmp_path / "values.csv")
     assert sorted(groups) == [("amplitude_mismatch", "ff_hot code=127"), ("amplitude_mismatch", "ss_cold code=127")]
-    figures = mismatch_report.statistics(groups[("amplitude_mismatch", "ss_cold code=127")])
+    figures = records.statistics(groups[("amplitude_mismatch", "ss_cold code=127")])
     assert figures["mean"] == pytest.approx(0.45)
     assert figures["sigma"] == pytest.approx(0.05)
     assert (figures["min"], figures["max"], figures["count"]) == (0.40, 0.50, 3)
-    text = mismatch_report.table(groups, {"amplitude_mismatch": (0.3, 0.6)})
+    text = records.mismatch_table(groups, {"amplitude_mismatch": (0.3, 0.6)})
     assert "| amplitude_mismatch | ff_hot code=127 | 2 | 0.52 | 0.62 | 0.57 |" in text
     assert text.splitlines()[2].endswith("| 1 |")
     assert text.splitlines()[3].endswith("| 0 |")
 
 
+def test_misses_count_on_both_sides():
+    groups = {("duty_mismatch", "tt amp=0.3"): [44.0, 50.0, 56.0, 55.0]}
+    assert records.mismatch_table(groups, {"duty_mismatch": (45.0, 55.0)}).endswith("| 2 |")
+
+
 def test_missing_and_garbled_values_fail(tmp_path):
-    with pytest.raises(mismatch_report.ReportError):
-        mismatch_report.read_samples(tmp_path / "values.csv")
+    with pytest.raises(records.RecordError):
+        records.read_samples(tmp_path / "values.csv")
     write_values(tmp_path / "values.csv", [("amplitude_mismatch", "tt sample 1", "nan?")])
-    with pytest.raises(mismatch_report.ReportError):
-        mismatch_report.read_samples(tmp_path / "values.csv")
+    with pytest.raises(records.RecordError):
+        records.read_samples(tmp_path / "values.csv")
     write_values(tmp_path / "values.csv", [("amplitude", "tt", 0.4)])
-    with pytest.raises(mismatch_report.ReportError):
-        mismatch_report.read_samples(tmp_path / "values.csv")
+    with pytest.raises(records.RecordError):
+        records.read_samples(tmp_path / "values.csv")
+    (tmp_path / "values.csv").write_text("a,b\n1,2\n")
+    with pytest.raises(records.RecordError):
+        records.read_values(tmp_path / "values.csv")
+
+
+def test_figures_table_lists_every_value():
+    text = records.figures_table([("negres", "sf_cold", 6.2126), ("bank_step", "fs_hot", 1.5)])
+    assert text.splitlines()[2] == "| bank_step | fs_hot | 1.5 |"
+    assert text.splitlines()[3] == "| negres | sf_cold | 6.2126 |"
