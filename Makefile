@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.
 CORNERS := tt ss_cold ss_hot ff_hot
 GMID := $(foreach corner,$(CORNERS),sizing/nfet_01v8_$(corner).csv sizing/pfet_01v8_$(corner).csv)
 
-.PHONY: all sim test unit signoff gmid clean
+.PHONY: all sim test unit signoff gmid clean mismatch crossings
 
 all: sim
 
@@ -18,9 +18,23 @@ gmid:
 	$(PYTHON) sizing/gmid.py --corner ff --temp 85 --label ff_hot
 
 # Run the whole oscillator at the typical corner and plot its pins
-sim:
+sim: extracted
 	signoff sim signoff/graxtal.toml top --corner tt --out build/sim
 	$(PYTHON) benches/plot_top.py build/sim build/top_tt.png
+
+# Record 50 mismatch samples of the amplitude and the duty cycle
+MISMATCH_CROSSING ?= ss_cold_high
+mismatch: extracted
+	-signoff sim signoff/graxtal.toml drive --corner ss_cold,ff_hot --at code=127 --samples 50 -j $(JOBS) --out build/mismatch/drive
+	-signoff sim signoff/graxtal.toml duty --corner tt --samples 50 -j $(JOBS) --out build/mismatch/duty
+	-signoff sim signoff/crossings/crossings.toml duty --corner $(MISMATCH_CROSSING) --samples 50 -j $(JOBS) --out build/mismatch/crossing
+	$(PYTHON) benches/records.py mismatch doc/mismatch.md $(MISMATCH_CROSSING) build/mismatch/drive/spec/values.csv \
+	  build/mismatch/duty/spec/values.csv build/mismatch/crossing/spec/values.csv
+
+# Run each block's shortest bench and the top bench at the crossings of the corners
+crossings: extracted
+	-signoff sim signoff/crossings/crossings.toml negres drive duty refstart bank top --samples 0 -j $(JOBS) --out build/crossings
+	$(PYTHON) benches/records.py crossings doc/crossings.md build/crossings
 
 unit:
 	$(PYTHON) -m pytest -q tests
@@ -30,14 +44,30 @@ unit:
 layout:
 	$(PYTHON) layout/draw_core.py
 
-# Run every configuration whole; SIGNOFF FAIL and ERROR exit non-zero
-signoff: layout
-	@for config in $(CONFIGS); do \
-	  echo "signoff run $$config"; \
-	  signoff run $$config -j $(JOBS) || exit 1; \
-	done
-	@echo "open items (signoff/pending):"
-	@cat signoff/pending
+# Extract the drawn cells and merge their parallel fingers, which keeps the whole-circuit
+# benches as fast as the schematics
+.PHONY: extracted
+extracted: layout
+	signoff extract signoff/core.toml xo_amp xo_det xo_ota
+	$(PYTHON) layout/merge_fingers.py build/merged build/extracted/xo_amp.spice build/extracted/xo_det.spice \
+	  build/extracted/xo_ota.spice
+
+# Run every configuration whole and side by side; SIGNOFF FAIL and ERROR exit non-zero
+signoff: extracted
+	@mkdir -p build/logs; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  echo "signoff run $$config started, log in build/logs/$$name.log"; \
+	  (signoff run $$config -j $(JOBS) > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.status) & \
+	done; wait; \
+	status=0; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  echo "signoff run $$config"; cat build/logs/$$name.log; \
+	  [ "$$(cat build/logs/$$name.status)" = 0 ] || status=1; \
+	done; \
+	echo "open items (signoff/pending):"; cat signoff/pending; \
+	exit $$status
 
 test: unit signoff
 

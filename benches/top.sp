@@ -1,7 +1,7 @@
 * top: whole oscillator with the crystal, preset near its amplitude
 .include xtal.spice
 .include ../spice/graxtal.spice
-.param code=127 apreset=0.44 tstop=150u
+.param code=127 apreset=0.55 tstop=100u
 .param c1est={8.5p + code*42f} ipreset={apreset*6.2832*25.016e6*c1est}
 .param tsave={tstop-24u}
 

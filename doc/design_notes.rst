@@ -86,9 +86,44 @@ At the default reltol and 0.8 ns steps the clock edges landed up to 0.3 ns late 
 Bank bias node with the supply off
 ----------------------------------
 
-The load bank's plate-bias node is set by two long NMOS diodes, so it has no DC path while VDD is still at 0 V, and a transient that starts from a supply ramp meets a singular matrix at the ss corners. The duty bench therefore loads XIN with 14 pF of MIM in place of the bank. The benches that run the whole circuit start from a settled supply and are not affected.
+The load bank's plate-bias node was set by two long NMOS diodes, so it had no DC path while VDD was still at 0 V, and a transient that started from a supply ramp met a singular matrix at the ss corners. The duty bench therefore loaded XIN with 14 pF of MIM in place of the bank. The unit-array banks have no shared bias node, and their ramped operating point converges at every corner and crossing, so the duty bench now runs the whole IP with its real banks.
 
 Detector bias node and set-point
 --------------------------------
 
 The gate resistor of the peak follower returned the carrier into the replica's gate node, whose impedance is about three times that resistor, so the bias node swung 0.59 V pp and the set-point moved by 35 to 43 mV with amplitude. A 5 pF MIM now holds the node to VSS. With the node held, the drive bench's amplitude fell from about 0.44 to 0.40 V at tt, because the detector's gain is about 0.70 and not 0.85, so R_set was raised from 210 to 245 kOhm, which gives 0.42 to 0.46 V over the corners. The OTA's 8 um pair left its tail only 60 to 93 mV of headroom at ss_cold, so the pair is 24 um wide.
+
+Set-point mirror across blocks
+------------------------------
+
+Eight mismatch samples of the steady amplitude at ss_cold spanned 0.372 to 0.487 V. The set-point current was copied from a 2 um by 1 um NMOS diode in xo_bias into a 2 um by 1 um sink in xo_det, at a gm/ID near 19, so about 6 % of current mismatch multiplied the whole 0.25 V set-point drop. xo_bias now passes currents, and xo_det mirrors them from a diode beside the sink, both 4 um by 8 um at a gm/ID near 14. The follower and replica grew to 4 um by 1 um, and the OTA and the amplifier got their own diodes. Eight samples now span 0.429 to 0.466 V.
+
+Drive levels across the knee
+----------------------------
+
+The drive bench stepped the drive current in fixed fractions of an estimated C1, so its XIN levels lay about 50 mV apart and moved by 10 % with the capacitor corner. Between the last level with the amplifier on and the first with it off, -Re(Z) falls from about 125 to -6 Ohm, and a straight line across that knee read 14 mV high at tt. The bench now measures XIN's impedance to the drive at the start, and sets ten levels by XIN amplitude, crowded between 0.38 and 0.49 V. Levels of 8 us instead of 12 us read 2.8 mV high, because the loop had not quite settled, so the levels stay at 12 us.
+
+Unit-array bank run time
+------------------------
+
+The first unit-array banks repeated every switch and keeper as its own instance, with a fixed part of 128 units, and the 128-code sweep took 144 CPU-seconds at tt. Each bit's switch and keepers are now one device with nf equal to its unit count and junctions scaled to match, and the fixed part is one MIM. The step is unchanged (1.7590 against 1.7587 ppm) and the sweep takes 24 s. Re-parsing the circuit with alterparam and reset for every code took two thirds of the run once the drawn cells were extracted, so the bench sets each code by altering the trim drivers' gains.
+
+Bank LSB and plate crests
+-------------------------
+
+A 45.1 fF unit with a 5.8 pF fixed part gave 24.8 fF of CL a code and a step of 1.76 ppm at code 0. The unit is 42.7 fF and the fixed part 6.07 pF, which gives 1.57 ppm. A single keeper from VDD, gated by the bit's inverter, pumped an off plate's crest to 2.32 V at tt under a 0.56 V drive, while the old bank's plates fell to -0.30 V and forward-biased the switch junctions. Two stacked diode-connected keepers now hold an off plate two diode drops below VDD, which keeps it inside the rails at the regulated amplitude. Above the regulated amplitude the crest still passes VDD, by up to 0.25 V at ff_hot under a 0.61 V drive.
+
+Drawing the core
+----------------
+
+The first drawings had these faults, each found by Magic, KLayout or netgen. The XIN gate strip ran over a dummy gate that had a metal1 contact, which shorted XIN to VSS, so shorted dummy gates get no contact. Via pads of 0.32 um stuck out of 0.3 um metal2 buses and left notches, so the buses are 0.38 um tall. A gate contact sat 0.22 um from p+ diffusion (licon.9, psdm.5a) and now sits 0.24 um above it. Resistor heads left mcons outside metal1 (m1.4) and now carry 0.055 um of enclosure. Straps beside the OTA pair landed on a mirror drain of another net and shorted PSTV to the tail, and the pair's diffusion lay more than 15 um from an n-tap (LU.3), so each strap continues a drain of its own net and the pair has its own tap. The planted drain swap first changed nothing, because the load row took its bus positions from the same mapping, so the load row now has fixed bus levels.
+
+Extracted fingers and run time
+------------------------------
+
+Magic extracts every finger of a multi-finger device as a device of its own, so the extracted xo_amp held 113 MOSFETs in place of 8, and the whole circuit 286 in place of about 180. The top bench ran 2.1 times slower than on the schematics, which would have put CI over an hour. layout/merge_fingers.py merges parallel fingers of equal width and length back into one device with nf fingers and summed junctions, and drops dummies whose terminals all sit on one net. The merged netlists keep every parasitic capacitor, and the core benches agree with the unmerged extraction within 1 % (gm of the amplifier and the OTA, and the detector's error). signoff checks the merged netlists against the schematics like any extraction.
+
+Top bench length
+----------------
+
+A full-length record of the top bench at tt showed the amplitude within 0.1 mV of its final value after 90 us, and the supply current within 1 uA. The bench runs 100 us instead of 150 us, and its preset was raised so that the transient starts near the regulated amplitude.

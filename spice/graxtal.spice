@@ -14,7 +14,8 @@ xbank1 XIN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 VDD VSS xo_bank1
 xbank2 XOUT TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 VDD VSS xo_bank2
 xbuf XIN CLK VDD VSS xo_buf
 
-* estimated wire loads
+* estimated routing between the blocks
+* The drawn cells bring their own wiring in extraction, and these stand for the wires between cells.
 cwxin XIN VSS 150f ; estimate, pin to amplifier, banks, detector and buffer
 cwxout XOUT VSS 150f ; estimate, pin to amplifier and bank
 cwpstv PSTV VSS 20f ; estimate, OTA to starving device

@@ -2,19 +2,24 @@
 
 .subckt xo_buf XIN CLK VDD VSS
 
-* mean of XIN, tau 5.9 us
-xrmean XIN mean VSS sky130_fd_pr__res_xhigh_po w=0.35 l=440 $ 3.2 MOhm
-xcmean mean VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF
-
-* local bias
-xrbias bias VSS VSS sky130_fd_pr__res_high_po w=0.35 l=130 $ 130 kOhm
+* local bias and input level
+* The pair's gates sit at half the bias node's level (VDD less the diode's V_SG), 0.19 V at
+* ss_cold and 0.41 V at ff_hot, so the tail keeps 0.33 V beyond saturation at 1.62 V and -40 C.
 xmbias bias bias VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ gm/ID 9, 4.6 uA
+xrtop bias mean VSS sky130_fd_pr__res_high_po w=0.35 l=65 $ 65 kOhm
+xrbottom mean VSS VSS sky130_fd_pr__res_high_po w=0.35 l=65 $ 65 kOhm
+xcmean mean VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF, holds the reference gate against the tail's swing
+
+* coupling from XIN
+* XIN's mean moves from 0.4 to 1.0 V with the amplifier's current, so the buffer takes only its
+* swing. The sense node returns to the reference gate through a high resistance and no device
+* draws DC current from it, so its mean equals the reference exactly, whatever XIN's level.
+xcouple XIN sense sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 $ 0.1 pF, passes 0.8 of the swing, 20 fF on XIN
+xrsense sense mean VSS sky130_fd_pr__res_xhigh_po w=0.35 l=440 $ 3.2 MOhm, 0.42 us, about 5 MOhm seen from XIN
 
 * input pair
-* The pair is drawn at minimum length because its |Vth| is about 0.2 V lower there, which is
-* what keeps the tail source in saturation at 1.62 V and -40 C with XIN's mean up to 0.55 V.
-xmtail tail bias VDD VDD sky130_fd_pr__pfet_01v8 w=15 l=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ gm/ID 10, 18 uA
-xmp1 signal XIN tail VDD sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ gm/ID 15, 9 uA
+xmtail tail bias VDD VDD sky130_fd_pr__pfet_01v8 w=15 l=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ 5 times the bias diode, 18 uA
+xmp1 signal sense tail VDD sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ gm/ID 15, 9 uA, Cgg 17 fF against the 0.1 pF coupling
 xmp2 reference mean tail VDD sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ gm/ID 15, 9 uA
 xmn1 signal signal VSS VSS sky130_fd_pr__nfet_01v8 w=1.6 l=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ gm/ID 8, 12 uA
 xmn2 reference reference VSS VSS sky130_fd_pr__nfet_01v8 w=1.6 l=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ gm/ID 8, 12 uA
