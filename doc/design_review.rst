@@ -138,3 +138,78 @@ The AC-coupled detector and the current-output OTA were reviewed against the spe
      - Minor
      - The top bench presets the motional current from the code and runs 150 us at 100 points a period, which takes about 4.5 CPU-minutes at tt with the whole circuit.
      - top at every corner (amplitude_hold)
+
+Review of the first landing
+---------------------------
+
+The landed circuit was read and run outside CI in signoff's compatibility mode, and the plans for the drawn core, the model and the trim logic were reviewed against the specification. L9 to L12 belong to the model and the trim logic, which are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - An AC sweep of both banks over all 128 codes gave a largest step of 1.88 ppm at tt (code 0 to 1) and 2.30 ppm at 31 to 32 with low MIM at 85 C and 1.98 V, and the 63 to 64 step fell to 0.79 ppm with high MIM at -40 C. The residue of an off bit and squares of different sizes moved the carries with corner, and the nominal step near code 0 left no margin.
+     - Serious
+     - Bit k is 2^k instances of one unit MIM, and its switch, keeper and driver scale with it as fingers. An off plate is held two diode drops below VDD by per-bit keepers with no shared node. The LSB is 23.4 fF of CL a code at tt. The bank bench gives a largest step of 1.54 to 1.63 ppm at every corner and crossing, no wrong-sign step, and at least 54.3 ppm each way about code 64.
+     - bank_step, bank_monotonic, bank_up and bank_down at every corner; doc/crossings.md
+   * - L2
+     - The clock buffer compared XIN with its mean on a PMOS pair, so its duty cycle followed XIN's DC level (55.9 % at a 0.75 V mean at ss_cold), and the duty bench drove a fixed 0.45 V mean. CLK stayed flat in a start-up at ss_cold until XIN passed about 0.38 V.
+     - Serious
+     - XIN reaches the buffer's PMOS pair through 0.1 pF onto a node that returns through 3.2 MOhm to the buffer's own bias tap, so the pair sees only XIN's swing. The duty bench drives the whole IP with a sine current between the pins at codes 0 and 127, sized from XIN's measured impedance, so the circuit sets XIN's mean. The buffer clocks from between 10 and 20 mV of amplitude, and the duty cycle lies within 49.7 to 51.3 % at every corner and crossing (schematic buffer, extracted core).
+     - duty, duty_mismatch, duty_code0, duty_small_swing and duty_system at every corner; doc/crossings.md and doc/mismatch.md
+   * - L3
+     - Eight samples of the amplitude at ss_cold spanned 0.372 to 0.487 V (about 40 mV of sigma), mostly from the 2 um by 1 um set-point mirror split between xo_bias and xo_det.
+     - Serious
+     - xo_bias passes currents, and xo_det and xo_ota mirror them from local diodes beside their copies. The set-point diode and sink are 4 um by 8 um at a gm/ID near 14, the follower and replica 4 um by 1 um. Eight samples at ss_cold now span 0.429 to 0.466 V (sigma 11 mV, schematic).
+     - amplitude_mismatch at ss_cold and ff_hot; doc/mismatch.md (50 samples)
+   * - L4
+     - The drive bench's levels were about 60 mV apart, so at tt and code 127 the bracket reached a level with the amplifier fully off and the interpolation read 0.440 V against about 0.428 V.
+     - Minor
+     - The bench measures XIN's impedance to the drive first and sets ten levels by XIN amplitude, crowded between 0.38 and 0.49 V. With the grid halved the figure moved by 2.6 mV at tt and 2.4 mV at ff_hot (schematic, code 127). A unit test holds the interpolation to a synthetic loop with a knee.
+     - drive bench; tests/test_measure.py
+   * - L5
+     - The drive bench read the tail current by the starving device's schematic name, which an extracted xo_amp does not keep.
+     - Minor
+     - spice/graxtal.spice gives the gain device's ground its own port in graxtal_core, and the drive bench reads the tail current with an ammeter there.
+     - amplitude_regulated on the extracted xo_amp
+   * - L6
+     - refstart loaded PBIAS with the OTA's earlier sizes, about 0.16 pF of gate against about 0.6 pF.
+     - Minor
+     - refstart loads each reference output with the real xo_amp, xo_det and xo_ota, and reads the detector's replica current.
+     - ref_ramp and ref_step at every corner, and the planted fault bias_startup_open
+   * - L7
+     - The duty bench loaded XIN with 14 pF of MIM in place of xo_bank1.
+     - Minor
+     - The duty bench runs the whole IP, so the real banks load XIN and XOUT.
+     - duty rows
+   * - L8
+     - A pending row named a fact about the tools, not an open item of the design.
+     - Minor
+     - The row is dropped.
+     - signoff/pending
+   * - L9
+     - Once xo_ota is drawn, the model simulates the extracted OTA, so an input swap planted in the schematic alone leaves the loop unchanged.
+     - Serious
+     - Pending. The swap is to be planted in both spice/xo_ota.spice and layout/draw_core.py, with a rebuild.
+     - loop_pm (pending)
+   * - L10
+     - A search that keeps a low bit it should clear is hidden by the final nearer-of-two-neighbours step for most crystals.
+     - Serious
+     - Pending. The logic bench is to compare every trial code with a reference search, over crystals that make every bit both kept and cleared.
+     - logic_bench (pending)
+   * - L11
+     - A model simulated at every corner and rerun for each fault aimed at it would put CI near 30 minutes.
+     - Serious
+     - Pending. loop_pm is to come from a short bench of its own, and the sweep, agreement and searches from a second one that no fault reruns.
+     - CI time (pending)
+   * - L12
+     - A 50 MHz reference cannot sample a 25 MHz CLK, and a 1 ps Verilator timescale gives steps of about 25 ppm.
+     - Minor
+     - Pending. Crystal cycles are to be counted in their own domain, with clocks from phase accumulators.
+     - logic_bench (pending)
