@@ -10,10 +10,12 @@ graxtal is a 25 MHz amplitude-regulated Pierce crystal oscillator for SKY130, me
                       v           +--[ xo_ota ]
                      CLK         VDET, VREP
 
-  [ xo_bias ] --> PLIM (limiter), PBIAS and NBIAS (detector and OTA)
+  [ xo_bias ] --> currents into local diodes: PLIM (xo_amp), PDET and NBIAS (xo_det), POTA (xo_ota)
 ```
 
-The detector is AC coupled: XIN reaches an NMOS peak follower through 0.5 pF, whose gate is biased from a matched replica diode. The follower charges a hold capacitor at the crests, a set-point resistor drops I_d R_set below it, and the OTA compares that node (VDET) with the replica's source (VREP). With no signal VDET lies well below VREP, so the OTA asks for full current and the oscillator starts. As the amplitude grows, the OTA's current output, copied 50 times into the amplifier's starving PMOS, lowers the tail current until the loss and the negative resistance balance. A limiter in series with the starving device caps the start current near 600 uA. The set-point current I_d is a sum of PTAT and CTAT currents from xo_bias, so that the amplitude stays flat over temperature.
+The detector is AC coupled: XIN reaches an NMOS peak follower through 0.5 pF, whose gate is biased from a matched replica diode. The follower charges a hold capacitor at the crests, a set-point resistor drops I_d R_set below it, and the OTA compares that node (VDET) with the replica's source (VREP). With no signal VDET lies well below VREP, so the OTA asks for full current and the oscillator starts. As the amplitude grows, the OTA's current output, copied 50 times into the amplifier's starving PMOS, lowers the tail current until the loss and the negative resistance balance. A limiter in series with the starving device caps the start current near 600 uA. The set-point current I_d is a sum of PTAT and CTAT currents from xo_bias, so that the amplitude stays flat over temperature. xo_bias passes currents, not gate voltages, so that every mirror that sets the amplitude has its reference diode beside it.
+
+Each load bank is a fixed MIM and seven binary bits of one repeated 42.7 fF (C1) or 53.5 fF (C2) MIM unit, with a switch and off-state keepers that scale with the bit. The clock buffer takes XIN through 0.1 pF, so it compares only XIN's swing with its own reference and does not depend on the DC level that the amplifier sets.
 
 ## Results
 
@@ -78,22 +80,27 @@ The duty bench loads XIN with 14 pF of MIM in place of the C1 bank, because the 
 
 ## Commands
 
-You need ngspice, the SKY130 PDK under `$PDK_ROOT`, Python 3 with the packages of `requirements.txt`, and the sign-off command `signoff`, which is the project's sign-off tool. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+You need ngspice, Magic, netgen and KLayout, the SKY130 PDK under `$PDK_ROOT`, Python 3 with the packages of `requirements.txt`, and the sign-off command `signoff`, which is the project's sign-off tool. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
-| `make sim` | runs the whole oscillator with the crystal at the typical corner, prints its frequency, amplitude, supply current and duty cycle, and writes `build/top_tt.png` with XIN, XOUT and CLK |
-| `make test` | runs the unit tests and `signoff run` on every configuration in `signoff/`, prints `signoff/pending`, and fails on SIGNOFF FAIL or ERROR |
+| `make sim` | draws and extracts the core, runs the whole oscillator with the crystal at the typical corner, prints its frequency, amplitude, supply current and duty cycle, and writes `build/top_tt.png` with XIN, XOUT and CLK |
+| `make test` | runs the unit tests and `signoff run` on every configuration in `signoff/` side by side, prints `signoff/pending`, and fails on SIGNOFF FAIL or ERROR |
+| `make layout` | draws xo_amp, xo_det and xo_ota into `build/gds/` |
+| `make extracted` | extracts the drawn cells with `signoff extract` and merges their parallel fingers into `build/merged/`, which the whole-circuit benches simulate |
+| `make mismatch` | runs 50 fixed-seed mismatch samples of the drive bench at ss_cold and ff_hot and of the duty bench at tt and at the crossing ss_cold_high, and writes `doc/mismatch.md` |
+| `make crossings` | runs the negres, drive, duty, refstart, bank and top benches at the crossings of the corners from `signoff/crossings/crossings.toml`, which CI does not run, and writes `doc/crossings.md` |
 
-`.ci/run` installs what the tests use and runs `make test`.
+`.ci/run` installs what the tests use and runs `make test`. The mismatch and crossing records take about an hour each on 8 cores and are not part of CI.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| `spice/` | one hand-written subcircuit per block, and the top `graxtal.spice` with its estimated wire loads |
-| `benches/` | ngspice testbenches, the crystal and board model, and the waveform measurements |
+| `spice/` | one hand-written subcircuit per block, the banks' generator `banks.py` with the bank netlists that it writes, and the top `graxtal.spice` with its estimated wire loads |
+| `benches/` | ngspice testbenches, the crystal and board model, and the waveform and record scripts |
+| `layout/` | the gdstk drawing script of the core, the finger merge of the extracted netlists, and the layout plot script |
 | `sizing/` | the gm/ID table generator and its tables for nfet_01v8 and pfet_01v8 |
-| `signoff/` | the sign-off configuration, the locked limits and corners, and the pending list |
-| `doc/` | the design review table and the design notes |
-| `tests/` | unit tests of the measurements, and the planted faults |
+| `signoff/` | the sign-off configurations, the locked limits and corners, the crossings configuration, and the pending list |
+| `doc/` | the design review table, the design notes, the mismatch and crossing records, and the plots |
+| `tests/` | unit tests of the measurements and scripts, and the planted faults |
