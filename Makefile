@@ -23,7 +23,7 @@ sim: extracted
 	$(PYTHON) benches/plot_top.py build/sim build/top_tt.png
 
 # Record 50 mismatch samples of the amplitude and the duty cycle
-MISMATCH_CROSSING ?= ss_cold_high
+MISMATCH_CROSSING ?= fs_cold
 mismatch: extracted
 	-signoff sim signoff/graxtal.toml drive --corner ss_cold,ff_hot --at code=127 --samples 50 -j $(JOBS) --out build/mismatch/drive
 	-signoff sim signoff/graxtal.toml duty --corner tt --samples 50 -j $(JOBS) --out build/mismatch/duty

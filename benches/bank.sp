@@ -17,6 +17,12 @@ iac xout drive dc 0 ac 1
 rac xout drive 1meg
 vmeter drive xin 0
 
+* Find the operating point by spice3 gmin stepping. Dynamic gmin stepping once landed on a
+* solution with XIN near -1.3 kV at ss_cold, where the resistors' voltage coefficient had cut
+* them off, and source stepping left the off plates, which rest on currents near a picoampere
+* at -40 C, at levels that changed from code to code.
+.options gminsteps=5
+
 * Each code is set by altering the gains of the trim drivers, so the circuit is parsed once
 * and keeps one mismatch draw. Re-parsing it for every code with alterparam and reset took
 * two thirds of the run.

@@ -32,7 +32,9 @@ iprobe xout drive dc 0 ac 1
 rdrive xout drive 1meg
 vmeter drive xin 0
 
-.options method=trap
+* Find the operating point by source stepping. Gmin stepping once landed on a solution with
+* XIN near -1.3 kV at ss_cold, where the resistors' voltage coefficient had cut them off.
+.options method=trap gminsteps=0
 .control
 * Measure XIN's impedance to the drive with the loop at its start state
 op

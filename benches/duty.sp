@@ -36,7 +36,9 @@ bpreset xin xout i = v(hold)*(v(xin) - v(xout))/20k
 
 * Tighten reltol, because at the default the clock edges land late and the duty cycle reads
 * 0.12 % low at tt against 0.1 ns steps and reltol=1e-5. At 3e-4 it reads 0.03 % low.
-.options method=trap reltol=3e-4
+* Find the operating point by source stepping. Gmin stepping once landed on a solution with
+* XIN near -1.3 kV at ss_cold, where the resistors' voltage coefficient had cut them off.
+.options method=trap gminsteps=0 reltol=3e-4
 .tran 0.8n {tstop} {tstart} 0.8n
 .control
 save v(xin) v(clk)

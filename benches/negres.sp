@@ -17,6 +17,10 @@ iac xout drive dc 0 ac 1
 rac xout drive 1meg
 vmeter drive xin 0
 
+* Find the operating point by source stepping. Gmin stepping once landed on a solution with
+* XIN near -1.3 kV at ss_cold, where the resistors' voltage coefficient had cut them off.
+.options gminsteps=0
+
 * With no signal the detector reads zero amplitude, so this is the loop's start state.
 .control
 op

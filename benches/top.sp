@@ -16,7 +16,9 @@ xpads xin xout 0 board
 cclk clk 0 100f
 
 * 100 points a period keep the crystal's simulated frequency within about 330 ppm
-.options method=trap
+* Find the operating point by source stepping. Gmin stepping once landed on a solution with
+* XIN near -1.3 kV at ss_cold, where the resistors' voltage coefficient had cut them off.
+.options method=trap gminsteps=0
 .tran 0.4n {tstop} {tsave} 0.4n
 .control
 save v(xin) v(xout) v(clk) i(vsup)

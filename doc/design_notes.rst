@@ -118,7 +118,9 @@ The first unit-array banks repeated every switch and keeper as its own instance,
 Bank LSB and plate crests
 -------------------------
 
-A 45.1 fF unit with a 5.8 pF fixed part gave 24.8 fF of CL a code and a step of 1.76 ppm at code 0. The unit is 42.7 fF and the fixed part 6.07 pF, which gives 1.57 ppm. A single keeper from VDD, gated by the bit's inverter, pumped an off plate's crest to 2.32 V at tt under a 0.56 V drive, while the old bank's plates fell to -0.30 V and forward-biased the switch junctions. Two stacked diode-connected keepers now hold an off plate two diode drops below VDD, which keeps it inside the rails at the regulated amplitude. Above the regulated amplitude the crest still passes VDD, by up to 0.25 V at ff_hot under a 0.61 V drive.
+A 45.1 fF unit with a 5.8 pF fixed part gave 24.8 fF of CL a code and a step of 1.76 ppm at code 0. The unit is 42.7 fF and the fixed part 6.07 pF, which gives 1.57 ppm. A single keeper from VDD, gated by the bit's inverter, pumped an off plate's crest to 2.32 V at tt under a 0.56 V drive, while the old bank's plates fell to -0.30 V and forward-biased the switch junctions. Two stacked diode-connected keepers then held an off plate two diode drops below VDD, and the transient benches showed its crest inside the rails at the regulated amplitude.
+
+Those benches start each plate from its operating point, where the keepers and the simulator's gmin set it, and run for microseconds, while the switch's leakage charges a plate over milliseconds to seconds. The keepers only source current, so the leakage pumps a plate up until its trough sits on them. A balance of the keeper current against the switch leakage, averaged over a cycle with gmin at 1e-18 S, put the crest at 2.15 V at ff_hot and 1.82 V at ss_cold under 0.49 V of amplitude, above VDD at every corner and by 0.17 V beyond the 1.98 V supply. Three stacked keepers now hold the trough three diode drops below VDD. The same balance gives crests of 1.84 V at ff_hot, 1.53 V at ss_cold and at most VDD at every corner and crossing under 0.49 V, with troughs of at least 0.35 V. At 1 V of amplitude the crests still reach 2.3 to 2.8 V, which only a start-up overshoot far beyond the regulated amplitude could cause. The third keeper moved the largest step by less than 0.01 ppm and the range by less than 0.2 ppm (bank bench at tt and ff_hot, schematic).
 
 Drawing the core
 ----------------
@@ -134,3 +136,14 @@ Top bench length
 ----------------
 
 A full-length record of the top bench at tt showed the amplitude within 0.1 mV of its final value after 90 us, and the supply current within 1 uA. The bench runs 100 us instead of 150 us, and its preset was raised so that the transient starts near the regulated amplitude.
+
+Clock buffer mismatch
+---------------------
+
+With the AC coupling of 0.1 pF, only 0.66 of XIN's swing reached the pair, because the pair's gate with overlap and Miller charge is about 50 fF. Eight mismatch samples of the whole-IP duty bench at fs_hot (fs, 1.62 V, 85 C) spanned 47.8 to 53.3 %, a sigma of 1.96 %, against 1.1 % at tt. The kit gives pfet_01v8 a threshold sigma of 7.4 mV over the root of the area in um2 and a slope mismatch that counts in moderate inversion, so the 24 um by 0.15 um pair alone gave about 6 mV at the input. The pair is now 48 um by 0.3 um and the coupling 0.6 pF, with the sense resistor cut to 0.51 MOhm to keep 0.41 us. The same samples give a sigma of 1.1 % at fs_hot. NMOS and PMOS mirrors of four times the area cut it further to 0.9 %, but they slowed the reference path, which passes one more mirror than the signal path, and moved the mean by 1 to 2 %, so the mirrors stay at 1.6 um by 1 um.
+
+Operating point of the whole IP
+-------------------------------
+
+With the larger buffer pair, ngspice's dynamic gmin stepping found an operating point at ss_cold with XIN near -1.3 kV and XOUT at VDD, in the duty and bank benches alike. The res_xhigh_po model's voltage coefficient cuts the bias resistor off at such voltages, so the solution is consistent for the simulator and absurd for the circuit. The transient and AC benches of the whole IP now find their operating point by source stepping (gminsteps=0), which ramps the supplies as the circuit does. In the bank bench, source stepping left the off plates, which rest on currents near a picoampere at -40 C, at levels that changed from code to code, and the step from code 119 to 120 read 1.77 ppm against 1.59 ppm. The bank bench therefore uses five steps of spice3 gmin stepping, which gave 1.594 ppm at ss_cold, within 0.002 ppm of the figure before the buffer changed.
+

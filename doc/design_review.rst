@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of graxtal was reviewed against the specification before design work began, and again after the detector and the error amplifier were changed. Each finding below names the case that failed, how serious it is, what was done and which row or run covers it. Rows marked pending are listed in ``signoff/pending`` until they are met.
+The plan of graxtal was reviewed against the specification before design work began, again after the detector and the error amplifier were changed, and again after the banks, the clock buffer and the bias were changed. Each finding below names the case that failed, how serious it is, what was done and which row or run covers it. Rows marked pending are listed in ``signoff/pending`` until they are met.
 
 Review of the plan
 ------------------
@@ -156,7 +156,7 @@ The landed circuit was read and run outside CI in signoff's compatibility mode, 
    * - L1
      - An AC sweep of both banks over all 128 codes gave a largest step of 1.88 ppm at tt (code 0 to 1) and 2.30 ppm at 31 to 32 with low MIM at 85 C and 1.98 V, and the 63 to 64 step fell to 0.79 ppm with high MIM at -40 C. The residue of an off bit and squares of different sizes moved the carries with corner, and the nominal step near code 0 left no margin.
      - Serious
-     - Bit k is 2^k instances of one unit MIM, and its switch, keeper and driver scale with it as fingers. An off plate is held two diode drops below VDD by per-bit keepers with no shared node. The LSB is 23.4 fF of CL a code at tt. The bank bench gives a largest step of 1.54 to 1.63 ppm at every corner and crossing, no wrong-sign step, and at least 54.3 ppm each way about code 64.
+     - Bit k is 2^k instances of one unit MIM, and its switch, keeper and driver scale with it as fingers. An off plate is held by per-bit keepers with no shared node (three diode drops below VDD since R5). The LSB is 23.4 fF of CL a code at tt. The bank bench gives a largest step of 1.54 to 1.63 ppm at every corner and crossing, no wrong-sign step, and at least 54.3 ppm each way about code 64.
      - bank_step, bank_monotonic, bank_up and bank_down at every corner; doc/crossings.md
    * - L2
      - The clock buffer compared XIN with its mean on a PMOS pair, so its duty cycle followed XIN's DC level (55.9 % at a 0.75 V mean at ss_cold), and the duty bench drove a fixed 0.45 V mean. CLK stayed flat in a start-up at ss_cold until XIN passed about 0.38 V.
@@ -213,3 +213,78 @@ The landed circuit was read and run outside CI in signoff's compatibility mode, 
      - Minor
      - Pending. Crystal cycles are to be counted in their own domain, with clocks from phase accumulators.
      - logic_bench (pending)
+
+Review of the changed banks, clock buffer and bias
+--------------------------------------------------
+
+The unit-array banks, the AC-coupled clock buffer and the bias that passes currents changed the architecture, so they were reviewed against the specification in the same way, with standalone ngspice runs of the changed parts and a balance of keeper current against switch leakage.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Eight mismatch samples at fs_hot (fs, 1.62 V, 85 C) with 0.3 V at XIN spanned 49.1 to 56.3 % in a standalone bench of the buffer, a sigma of about 2 % or 12 mV at the input, and the whole-IP duty bench gave 47.8 to 53.3 %. The short PMOS pair (24 um by 0.15 um) and the NMOS mirrors set most of it.
+     - Serious
+     - The pair is 48 um by 0.3 um (14 um2, about 2 mV of threshold sigma), and the coupling is 0.6 pF so that 0.75 of XIN's swing still reaches the larger gate. The same eight samples at fs_hot span 49.8 to 52.7 % (sigma 1.1 %, schematic buffer, extracted core). Mirrors of four times the area cut the sigma to 0.9 % but moved the mean by 1 to 2 %, because the reference path passes one more mirror than the signal path, so the mirrors were kept.
+     - duty_mismatch at every corner; doc/mismatch.md
+   * - R2
+     - The buffer's coupling passes 0.66 of XIN's swing, not 0.8, because the pair's gate with overlap and Miller charge is about 50 fF, and XIN carries about 33 fF of it.
+     - Minor
+     - The coupling is now 0.6 pF into about 0.2 pF of gate, which passes 0.75 of the swing and puts 0.15 pF on XIN, and the netlist's comments give these figures.
+     - duty rows
+   * - R3
+     - The buffer's duty cycle at XIN means of 0.45 and 1.0 V and amplitudes of 0.15 to 1.0 V over the corners and crossings, with the sense node going to -0.49 V at 1 V of swing.
+     - Holds
+     - None. The duty cycle did not move with XIN's mean, and lay within 49.6 to 52.2 % at 0.3 and 0.6 V and at most 55.5 % at 0.15 V.
+     - duty, duty_small_swing and duty_code0 at every corner; doc/crossings.md
+   * - R4
+     - The buffer's reference follows a supply step within 58 ns, while the sense node takes about 0.45 us, so a 50 mV step offsets the input by 25 mV for about 1 us.
+     - Note
+     - None. A supply step shifts a few edges and no row is taken across one.
+     - none
+   * - R5
+     - The keepers only source current, so the switch's leakage pumps an off plate up until its trough sits on them. Averaged over a cycle at 0.49 V of amplitude, the crest reached 2.15 V at ff_hot and 1.82 V at ss_cold, above VDD at every corner and 0.17 V beyond the 1.98 V supply across the switch's thin oxide.
+     - Serious
+     - Three stacked keepers hold the trough three diode drops below VDD. The same balance gives crests of 1.84 V at ff_hot, 1.53 V at ss_cold and at most VDD at every corner and crossing at 0.49 V, with troughs of at least 0.35 V. The largest step moved by less than 0.01 ppm.
+     - bank rows at every corner; doc/design_notes.rst
+   * - R6
+     - Leakage discharges a pumped plate only over seconds, and ngspice's default gmin of 1e-12 S sets an off plate's operating point at -40 C (0.39 V against 0.86 V with two keepers). The off residue of a unit moves by about 0.06 fF, about 0.3 ppm at code 0.
+     - Minor
+     - None in the circuit. The residue is the same in every unit, so the steps and their signs hold, and the trim search measures the frequency after the plates have settled.
+     - bank_step and bank_monotonic
+   * - R7
+     - Turning bit 6 on pulls 2.7 pF of plate from about 1.5 V to 0, which steps XIN by about 0.3 V at ff_hot for about 1 us, and the clock can gain or lose a cycle.
+     - Minor
+     - Pending. The trim search is to wait about 10 us after each code change before it counts.
+     - logic_bench (pending)
+   * - R8
+     - The switch's on-resistance and the off residue at every corner. omega R_on C is 0.0094 for the C1 unit, the off residue 0.76 to 1.35 fF a unit, and unit MIM mismatch of 0.63 % adds 7 % of an LSB at the top carry.
+     - Holds
+     - None. The largest step is 1.53 to 1.61 ppm.
+     - bank rows at every corner
+   * - R9
+     - The cap corners move the unit MIM by about 17 % and the fixed MIM by about 11 %, which shifts the whole tuning curve by +30 and -26 ppm. At cap low the lowest reachable frequency lies 26 ppm below the typical mid-code frequency, 6 ppm beyond a crystal 20 ppm fast. The ESR at code 127 is 61 to 67 Ohm.
+     - Minor
+     - Pending. The model's residual row covers crystals 20 ppm off at every corner, and the drive and negres benches take the ESR from each corner's measured CL.
+     - residual (pending), negres, amplitude
+   * - R10
+     - The bias sinks' compliance at 1.62 V and -40 C, where PDET, POTA and PLIM sit at 0.29 to 0.32 V against about 0.1 V needed.
+     - Holds
+     - None.
+     - refstart, negres and amplitude at every corner
+   * - R11
+     - The bias with its new loads starts under ramps of 0.1 us to 1 ms at every corner, but a standalone deck at ss with low R and C aborted at 32 ps with "timestep too small" under 10 and 20 us ramps.
+     - Minor
+     - None in the circuit. The project's refstart bench ran to its end at every corner and crossing.
+     - ref_ramp and ref_step at every corner; doc/crossings.md
+   * - R12
+     - The set-point's mismatch at ss_cold is now set by the sum mirrors inside xo_bias (3.4 % on NBIAS, 7.5 % on PDET over 16 seeds), about 10 to 16 mV of amplitude against a 20 mV target.
+     - Holds
+     - None.
+     - amplitude_mismatch; doc/mismatch.md

@@ -46,10 +46,12 @@ def bank(name, pin, unit_um, fixed_um):
               "CL near 4.7 pF at code 0 with the pins and blocks", ""]
 
     # Binary bits, 2^k units of cap and 2^k fingers of switch and keeper
-    lines += ["* An off plate is held about two diode drops below VDD by keepers that carry only the",
-              "* switch's leakage, so it floats at 25 MHz and stays inside the rails at the regulated",
-              "* amplitude. Every bit repeats the same unit cap, switch finger and keeper fingers, so",
-              "* what an off bit leaves behind scales with its weight and the carries hold.", ""]
+    lines += ["* An off plate's trough is held three diode drops below VDD by keepers that carry only",
+              "* the switch's leakage, so it floats at 25 MHz. The keepers only source current, so the",
+              "* leakage pumps the plate up until its trough sits on them, and the third diode keeps",
+              "* the crest at or below VDD at the regulated amplitude. Every bit repeats the same unit",
+              "* cap, switch finger and keeper fingers, so what an off bit leaves behind scales with",
+              "* its weight and the carries hold.", ""]
     for bit in range(BITS):
         count = 2 ** bit
         plate = f"plate{bit}"
@@ -61,11 +63,12 @@ def bank(name, pin, unit_um, fixed_um):
             lines.append(line)
         switch = mos(f"xs{bit}", plate, f"TRIM{bit}", "VSS", "VSS", NFET, SWITCH_UM, 0.15, count)
         upper = mos(f"xk{bit}", f"off{bit}", f"off{bit}", f"keep{bit}", "VSS", NFET, KEEPER_UM, 0.15, count)
-        lower = mos(f"xd{bit}", f"keep{bit}", f"keep{bit}", plate, "VSS", NFET, KEEPER_UM, 0.15, count)
+        middle = mos(f"xm{bit}", f"keep{bit}", f"keep{bit}", f"hold{bit}", "VSS", NFET, KEEPER_UM, 0.15, count)
+        lower = mos(f"xd{bit}", f"hold{bit}", f"hold{bit}", plate, "VSS", NFET, KEEPER_UM, 0.15, count)
         if bit == 0:
             switch += " ; switch, omega R_on C_unit below 0.01 at ss_hot"
             upper += " ; keeper diodes, minimum size for leakage only"
-        lines += [switch, upper, lower, ""]
+        lines += [switch, upper, middle, lower, ""]
 
     # Keeper drive
     lines.append("* keeper drive, high while the bit is off")

@@ -14,13 +14,13 @@ xcmean mean VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF, holds the referen
 * XIN's mean moves from 0.4 to 1.0 V with the amplifier's current, so the buffer takes only its
 * swing. The sense node returns to the reference gate through a high resistance and no device
 * draws DC current from it, so its mean equals the reference exactly, whatever XIN's level.
-xcouple XIN sense sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 $ 0.1 pF, passes 0.8 of the swing, 20 fF on XIN
-xrsense sense mean VSS sky130_fd_pr__res_xhigh_po w=0.35 l=440 $ 3.2 MOhm, 0.42 us, about 5 MOhm seen from XIN
+xcouple XIN sense sky130_fd_pr__cap_mim_m3_1 w=17.2 l=17.2 $ 0.6 pF, passes 0.75 of the swing into the pair's 0.2 pF, 0.15 pF on XIN
+xrsense sense mean VSS sky130_fd_pr__res_xhigh_po w=0.35 l=70 $ 0.51 MOhm, 0.41 us, about 0.9 MOhm seen from XIN
 
 * input pair
 xmtail tail bias VDD VDD sky130_fd_pr__pfet_01v8 w=15 l=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ 5 times the bias diode, 18 uA
-xmp1 signal sense tail VDD sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ gm/ID 15, 9 uA, Cgg 17 fF against the 0.1 pF coupling
-xmp2 reference mean tail VDD sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ gm/ID 15, 9 uA
+xmp1 signal sense tail VDD sky130_fd_pr__pfet_01v8 w=48 l=0.3 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ gm/ID 15, 9 uA, 14 um2 for 2 mV of sigma
+xmp2 reference mean tail VDD sky130_fd_pr__pfet_01v8 w=48 l=0.3 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ gm/ID 15, 9 uA, 14 um2 for 2 mV of sigma
 xmn1 signal signal VSS VSS sky130_fd_pr__nfet_01v8 w=1.6 l=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ gm/ID 8, 12 uA
 xmn2 reference reference VSS VSS sky130_fd_pr__nfet_01v8 w=1.6 l=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ gm/ID 8, 12 uA
 

@@ -88,7 +88,7 @@ You need ngspice, Magic, netgen and KLayout, the SKY130 PDK under `$PDK_ROOT`, P
 | `make test` | runs the unit tests and `signoff run` on every configuration in `signoff/` side by side, prints `signoff/pending`, and fails on SIGNOFF FAIL or ERROR |
 | `make layout` | draws xo_amp, xo_det and xo_ota into `build/gds/` |
 | `make extracted` | extracts the drawn cells with `signoff extract` and merges their parallel fingers into `build/merged/`, which the whole-circuit benches simulate |
-| `make mismatch` | runs 50 fixed-seed mismatch samples of the drive bench at ss_cold and ff_hot and of the duty bench at tt and at the crossing ss_cold_high, and writes `doc/mismatch.md` |
+| `make mismatch` | runs 50 fixed-seed mismatch samples of the drive bench at ss_cold and ff_hot and of the duty bench at tt and at the crossing fs_cold, and writes `doc/mismatch.md` |
 | `make crossings` | runs the negres, drive, duty, refstart, bank and top benches at the crossings of the corners from `signoff/crossings/crossings.toml`, which CI does not run, and writes `doc/crossings.md` |
 
 `.ci/run` installs what the tests use and runs `make test`. The mismatch and crossing records take about an hour each on 8 cores and are not part of CI.
