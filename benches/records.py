@@ -4,7 +4,9 @@
 import csv
 import math
 import re
+import subprocess
 import sys
+from datetime import datetime, timezone
 from collections import defaultdict
 from pathlib import Path
 
@@ -30,6 +32,20 @@ configuration names. The first table is the one that signoff sim wrote for the r
 lists every figure that the run printed.
 
 """
+
+
+def run_note(root):
+    """When the record was written, and from which commit of the netlists and benches."""
+    day = datetime.now(timezone.utc).strftime("%Y-%m-%d")
+    try:
+        commit = subprocess.run(["git", "-C", str(root), "rev-parse", "--short", "HEAD"], capture_output=True,
+                                text=True, check=True).stdout.strip()
+        changed = subprocess.run(["git", "-C", str(root), "status", "--porcelain", "--", "spice", "benches", "layout",
+                                  "signoff"], capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return f"The record was written on {day} from a tree outside git.\n\n"
+    state = " with uncommitted changes to the netlists or benches" if changed else ""
+    return f"The record was written on {day} from the netlists and benches of commit {commit}{state}.\n\n"
 
 
 def read_values(path):
@@ -105,14 +121,16 @@ def main():
             unknown = sorted({row for row, _ in groups} - set(limits))
             if unknown:
                 raise RecordError(f"no limit is known for {', '.join(unknown)}")
-            text = MISMATCH_HEADER.format(crossing=sys.argv[3]) + mismatch_table(groups, limits) + "\n"
+            text = (MISMATCH_HEADER.format(crossing=sys.argv[3]) + run_note(Path(__file__).parents[1])
+                    + mismatch_table(groups, limits) + "\n")
         else:
             folder = Path(sys.argv[3], "spec")
             print(f"reading {folder}")
             if not (folder / "table.md").exists():
                 raise RecordError(f"{folder / 'table.md'} is missing")
             values = read_values(folder / "values.csv")
-            text = (CROSSINGS_HEADER + (folder / "table.md").read_text().strip() + "\n\n"
+            text = (CROSSINGS_HEADER + run_note(Path(__file__).parents[1])
+                    + (folder / "table.md").read_text().strip() + "\n\n"
                     + figures_table(values) + "\n")
     except RecordError as error:
         sys.exit(f"records.py: {error}")

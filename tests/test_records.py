@@ -58,3 +58,9 @@ def test_figures_table_lists_every_value():
     text = records.figures_table([("negres", "sf_cold", 6.2126), ("bank_step", "fs_hot", 1.5)])
     assert text.splitlines()[2] == "| bank_step | fs_hot | 1.5 |"
     assert text.splitlines()[3] == "| negres | sf_cold | 6.2126 |"
+
+
+def test_run_note_names_the_commit_or_its_absence(tmp_path):
+    assert "outside git" in records.run_note(tmp_path)
+    note = records.run_note(Path(__file__).resolve().parents[1])
+    assert "commit" in note and note.endswith(".\n\n")
