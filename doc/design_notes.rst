@@ -86,7 +86,7 @@ The first duty bench drove the buffer alone from a sine source. At the default r
 Buffer input level and the whole-IP duty bench
 ----------------------------------------------
 
-The buffer compared XIN with its own RC mean on a PMOS pair, so the pair's operating point followed XIN's DC level, which the amplifier sets between 0.45 and 1.0 V. At ss_cold and 0.3 V of amplitude the duty cycle read 51.2 % at a 0.55 V mean and 55.9 % at 0.75 V, and in a start-up CLK stayed flat until XIN passed about 0.38 V. XIN now reaches the pair through 0.1 pF, and the sense node returns through 3.2 MOhm to the buffer's own reference, so only XIN's swing reaches the pair. The buffer then clocks from 10 to 20 mV of amplitude.
+The buffer compared XIN with its own RC mean on a PMOS pair, so the pair's operating point followed XIN's DC level, which the amplifier sets between 0.45 and 1.0 V. At ss_cold and 0.3 V of amplitude the duty cycle read 51.2 % at a 0.55 V mean and 55.9 % at 0.75 V, and in a start-up CLK stayed flat until XIN passed about 0.38 V. XIN now reaches the pair through 0.1 pF, and the sense node returns through 3.2 MOhm to the buffer's own reference, so only XIN's swing reaches the pair. The buffer then clocks from 10 to 20 mV of amplitude, and with the larger coupling of the next notes it still clocks at 15 mV at every corner (duty bench, 56 to 63 %).
 
 The duty bench drives the whole IP with a sine current between the pins, so that the circuit sets XIN's mean. These faults were met on the way. A drive sized from an estimated C1 missed the wanted amplitude by 10 % across the capacitor corners, so the bench measures XIN's impedance by AC first. XIN's mean follows the amplifier's current through the 1 MOhm bias resistor and C1 with a time constant near 17 us, and a duty window at 4 us read the buffer still recovering from the drift of its coupling node. A 20 kOhm across the pins for the first 1.5 us now brings the mean to its level, and the window starts 2.3 us after it lets go. At the default reltol the duty cycle read 0.12 % low against 0.1 ns steps, so the bench sets reltol to 3e-4 (0.03 % low), which keeps a run near 30 s.
 

@@ -161,7 +161,7 @@ The landed circuit was read and run outside CI in signoff's compatibility mode, 
    * - L2
      - The clock buffer compared XIN with its mean on a PMOS pair, so its duty cycle followed XIN's DC level (55.9 % at a 0.75 V mean at ss_cold), and the duty bench drove a fixed 0.45 V mean. CLK stayed flat in a start-up at ss_cold until XIN passed about 0.38 V.
      - Serious
-     - XIN reaches the buffer's PMOS pair through 0.1 pF onto a node that returns through 3.2 MOhm to the buffer's own bias tap, so the pair sees only XIN's swing. The duty bench drives the whole IP with a sine current between the pins at codes 0 and 127, sized from XIN's measured impedance, so the circuit sets XIN's mean. The buffer clocks from between 10 and 20 mV of amplitude, and the duty cycle lies within 49.7 to 51.3 % at every corner and crossing (schematic buffer, extracted core).
+     - XIN reaches the buffer's PMOS pair through a MIM coupling (0.1 pF at first, 0.6 pF since R1) onto a node that returns through a high resistance to the buffer's own bias tap, so the pair sees only XIN's swing. The duty bench drives the whole IP with a sine current between the pins at codes 0 and 127, sized from XIN's measured impedance, so the circuit sets XIN's mean. The buffer clocks at 15 mV of amplitude at every corner, and the duty bench gives 50.1 to 52.3 % at every corner and crossing at 0.3 and 0.6 V (schematic buffer, extracted core; doc/crossings.md and the CI run in the README).
      - duty, duty_mismatch, duty_code0, duty_small_swing and duty_system at every corner; doc/crossings.md and doc/mismatch.md
    * - L3
      - Eight samples of the amplitude at ss_cold spanned 0.372 to 0.487 V (about 40 mV of sigma), mostly from the 2 um by 1 um set-point mirror split between xo_bias and xo_det.
@@ -231,7 +231,7 @@ The unit-array banks, the AC-coupled clock buffer and the bias that passes curre
    * - R1
      - Eight mismatch samples at fs_hot (fs, 1.62 V, 85 C) with 0.3 V at XIN spanned 49.1 to 56.3 % in a standalone bench of the buffer, a sigma of about 2 % or 12 mV at the input, and the whole-IP duty bench gave 47.8 to 53.3 %. The short PMOS pair (24 um by 0.15 um) and the NMOS mirrors set most of it.
      - Serious
-     - The pair is 48 um by 0.3 um (14 um2, about 2 mV of threshold sigma), and the coupling is 0.6 pF so that 0.75 of XIN's swing still reaches the larger gate. The same eight samples at fs_hot span 49.8 to 52.7 % (sigma 1.1 %, schematic buffer, extracted core). Mirrors of four times the area cut the sigma to 0.9 % but moved the mean by 1 to 2 %, because the reference path passes one more mirror than the signal path, so the mirrors were kept.
+     - The pair is 48 um by 0.3 um (14 um2, about 2 mV of threshold sigma), and the coupling is 0.6 pF so that 0.75 of XIN's swing still reaches the larger gate. The same eight samples at fs_hot span 49.8 to 52.7 %. Fifty samples at 0.3 V span 49.7 to 53.0 % at fs_hot (sigma 0.80 %) and 49.1 to 52.9 % at fs_cold (sigma 0.98 %, doc/mismatch.md), schematic buffer and extracted core, in runs of signoff sim on signoff/crossings/crossings.toml outside CI. Mirrors of four times the area cut the sigma to 0.9 % but moved the mean by 1 to 2 %, because the reference path passes one more mirror than the signal path, so the mirrors were kept.
      - duty_mismatch at every corner; doc/mismatch.md
    * - R2
      - The buffer's coupling passes 0.66 of XIN's swing, not 0.8, because the pair's gate with overlap and Miller charge is about 50 fF, and XIN carries about 33 fF of it.
