@@ -166,7 +166,7 @@ The landed circuit was read and run outside CI in signoff's compatibility mode, 
    * - L3
      - Eight samples of the amplitude at ss_cold spanned 0.372 to 0.487 V (about 40 mV of sigma), mostly from the 2 um by 1 um set-point mirror split between xo_bias and xo_det.
      - Serious
-     - xo_bias passes currents, and xo_det and xo_ota mirror them from local diodes beside their copies. The set-point diode and sink are 4 um by 8 um at a gm/ID near 14, the follower and replica 4 um by 1 um. Eight samples at ss_cold now span 0.429 to 0.466 V (sigma 11 mV, schematic).
+     - xo_bias passes currents, and xo_det and xo_ota mirror them from local diodes beside their copies. The set-point diode and sink are 4 um by 8 um at a gm/ID near 14, the follower and replica 4 um by 1 um. Eight samples at ss_cold now span 0.429 to 0.466 V (sigma 11 mV, schematic). Fifty samples with the extracted core span 0.406 to 0.480 V at ss_cold (sigma 15.2 mV) and 0.430 to 0.492 V at ff_hot (sigma 12.0 mV, doc/mismatch.md).
      - amplitude_mismatch at ss_cold and ff_hot; doc/mismatch.md (50 samples)
    * - L4
      - The drive bench's levels were about 60 mV apart, so at tt and code 127 the bracket reached a level with the amplifier fully off and the interpolation read 0.440 V against about 0.428 V.

@@ -1,6 +1,6 @@
 # graxtal
 
-graxtal is a 25 MHz amplitude-regulated Pierce crystal oscillator for SKY130, meant as the reference clock of an Ethernet or optical-link PHY. It runs from 1.62 to 1.98 V over -40 to 85 C. A peak detector on XIN sets the current of a class-A NMOS Pierce stage, so that the amplifier's negative resistance falls to the crystal's ESR at about 0.43 V peak instead of driving the crystal rail to rail. Two switched MIM banks set the load capacitance from a 7-bit code, and a squaring buffer turns XIN into a VDD-level clock.
+graxtal is a 25 MHz amplitude-regulated Pierce crystal oscillator for SKY130, meant as the reference clock of an Ethernet or optical-link PHY. It runs from 1.62 to 1.98 V over -40 to 85 C. A peak detector on XIN sets the current of a class-A NMOS Pierce stage, so that the amplifier's negative resistance falls to the crystal's ESR at about 0.46 V peak instead of driving the crystal rail to rail. Two switched MIM banks set the load capacitance from a 7-bit code, and a squaring buffer turns XIN into a VDD-level clock.
 
 ```
   XIN o---+-----------+-----------+--------[ xo_amp ]--------+---o XOUT
@@ -19,27 +19,27 @@ Each load bank is a fixed MIM and seven binary bits of one repeated 42.7 fF (C1)
 
 ## Results
 
-The table below is the specification table of the sign-off run named in its caption. All figures come from schematics with estimated wire loads (no block is drawn yet). Rows that are not met or not yet built are listed in `signoff/pending` with their reasons.
+The table below is the specification table of the CI run named in its caption. Rows that are not met or not yet built are listed in `signoff/pending` with their reasons.
 
-Figures of `signoff run signoff/graxtal.toml -j 8` on commit 73bb796 (2026-12-25, SIGNOFF OPEN in 12.7 minutes on 8 cores). They come from the schematics with estimated wire loads, at the corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C), with fixed-seed mismatch where a row asks for samples. The simulated clock frequency lies about 330 ppm below the crystal's, because trapezoidal integration at 0.4 ns steps lowers an LC resonance by that much. Rows marked not measured belong to the model, the trim logic and its flow, which are not built yet.
+Figures of `signoff run signoff/graxtal.toml -j 8` in `.ci/run` on a clean clone of commit 1214588 (2026-12-25, SIGNOFF OPEN; the whole of CI took 18.0 minutes on 8 cores). The benches simulate xo_amp, xo_det and xo_ota from their extracted layouts (parallel fingers merged), and xo_bias, the banks and xo_buf from their schematics with estimated wire loads. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C), with fixed-seed mismatch where a row asks for samples. The simulated clock frequency lies about 330 ppm below the crystal's, because trapezoidal integration at 0.4 ns steps lowers an LC resonance by that much. Rows marked not measured belong to the model, the trim logic and its flow, which are not built yet.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| small-signal negative resistance over ESR at the highest-CL code, loop at its start state (transistors) | at least 3 | 3.5596 |  | ss_hot | 3.5596 | 5.6031 | met on the schematic |
-| steady XIN amplitude where the large-signal negative resistance, regulation settled, equals the ESR (transistors) | at least 0.3, at most 0.6 | 0.4198 | V | ss_cold code=127 | 0.4198 | 0.46337 | met on the schematic |
-| steady XIN amplitude over fixed-seed mismatch samples (transistors) | at least 0.3, at most 0.6 | 0.37174 | V | ss_cold code=127 sample 5 | 0.37174 | 0.49131 | met on the schematic |
-| amplifier current at the steady amplitude over its current with no signal, so the loop still has authority (transistors) | at most 0.85 | 0.31385 |  | ss_hot code=127 | 0.084647 | 0.31385 | met on the schematic |
-| XIN amplitude at the end of the preset whole-circuit transient (transistors) | at least 0.3, at most 0.6 | 0.41281 | V | ss_cold | 0.41281 | 0.43477 | met on the schematic |
-| spread (largest less smallest) of the cycle-by-cycle XIN amplitude over the last 20 us of the preset transient, over its mean (transistors) | at most 1 | 0.17895 | % | ss_hot | 0.0088837 | 0.17895 | met on the schematic |
-| clock frequency of the whole circuit at the typical corner (transistors) | at least 25, at most 25.03 | 25.008 | MHz | tt | 25.008 | 25.008 | met on the schematic |
-| clock frequency of the whole circuit (transistors) | at least 25, at most 25.03 | 25.007 | MHz | ss_cold | 25.007 | 25.009 | met on the schematic |
-| steady supply current at the highest-CL code (transistors) | at most 500 | 221.27 | uA | tt | 221.27 | 221.27 | met on the schematic |
-| clock duty cycle at the smallest and largest XIN amplitude (transistors) | at least 45, at most 55 | 51.532 | % | ss_cold amp=0.6 | 50.242 | 51.532 | met on the schematic |
-| clock duty cycle over fixed-seed mismatch samples (transistors) | at least 45, at most 55 | 53.01 | % | tt amp=0.3 sample 9 | 49.676 | 53.01 | met on the schematic |
-| clock duty cycle of the whole circuit (transistors) | at least 45, at most 55 | 52.252 | % | ss_cold | 49.737 | 52.252 | met on the schematic |
-| amplitude loop phase margin (model, detector and OTA from transistor benches) | at least 50 |  | deg |  |  |  | not measured |
-| reference current after a supply ramp over its forced-start value (transistors) | at least 0.95, at most 1.05 | 1 |  | tt | 1 | 1 | met on the schematic |
-| reference current after a supply step over its forced-start value (transistors) | at least 0.95, at most 1.05 | 1 |  | tt | 1 | 1 | met on the schematic |
+| small-signal negative resistance over ESR at the highest-CL code, loop at its start state (transistors) | at least 3 | 4.0363 |  | ss_hot | 4.0363 | 6.5292 | met, core extracted |
+| steady XIN amplitude where the large-signal negative resistance, regulation settled, equals the ESR (transistors) | at least 0.3, at most 0.6 | 0.47461 | V | ff_hot code=0 | 0.44708 | 0.47461 | met, core extracted |
+| steady XIN amplitude over fixed-seed mismatch samples (transistors) | at least 0.3, at most 0.6 | 0.49152 | V | ff_hot code=127 sample 4 | 0.43925 | 0.49152 | met, core extracted |
+| amplifier current at the steady amplitude over its current with no signal, so the loop still has authority (transistors) | at most 0.85 | 0.29053 |  | ss_hot code=127 | 0.092909 | 0.29053 | met, core extracted |
+| XIN amplitude at the end of the preset whole-circuit transient (transistors) | at least 0.3, at most 0.6 | 0.44039 | V | ss_cold | 0.44039 | 0.45695 | met, core extracted |
+| spread (largest less smallest) of the cycle-by-cycle XIN amplitude over the last 20 us of the preset transient, over its mean (transistors) | at most 1 | 0.26107 | % | ss_hot | 0.0075379 | 0.26107 | met, core extracted |
+| clock frequency of the whole circuit at the typical corner (transistors) | at least 25, at most 25.03 | 25.008 | MHz | tt | 25.008 | 25.008 | met, core extracted |
+| clock frequency of the whole circuit (transistors) | at least 25, at most 25.03 | 25.008 | MHz | ss_cold | 25.008 | 25.009 | met, core extracted |
+| steady supply current at the highest-CL code (transistors) | at most 500 | 216.2 | uA | tt | 216.2 | 216.2 | met, core extracted |
+| clock duty cycle at the smallest and largest XIN amplitude (transistors) | at least 45, at most 55 | 52.228 | % | ss_cold amp=0.6 | 50.193 | 52.228 | met, core extracted |
+| clock duty cycle over fixed-seed mismatch samples (transistors) | at least 45, at most 55 | 51.684 | % | tt amp=0.3 sample 6 | 48.904 | 51.684 | met, core extracted |
+| clock duty cycle of the whole circuit (transistors) | at least 45, at most 55 | 51.661 | % | ss_cold | 49.737 | 51.661 | met, core extracted |
+| amplitude loop phase margin, worst over codes 0, 64 and 127 (model, detector and OTA from transistor benches) | at least 50 |  | deg |  |  |  | not measured |
+| reference current after a supply ramp over its forced-start value (transistors) | at least 0.95, at most 1.05 | 1 |  | tt | 1 | 1 | met, core extracted |
+| reference current after a supply step over its forced-start value (transistors) | at least 0.95, at most 1.05 | 1 |  | tt | 1 | 1 | met, core extracted |
 | frequency pulled below the mid-code frequency at the highest-CL code (model) | at least 50 |  | ppm |  |  |  | not measured |
 | frequency pulled above the mid-code frequency at the lowest-CL code (model) | at least 50 |  | ppm |  |  |  | not measured |
 | largest frequency step between adjacent codes (model) | at most 2 |  | ppm |  |  |  | not measured |
@@ -53,20 +53,60 @@ Figures of `signoff run signoff/graxtal.toml -j 8` on commit 73bb796 (2026-12-25
 | routing and DRC violations of the trim-search logic after the stock flow | at most 0 |  |  |  |  |  | not measured |
 | worst setup slack at the slow and fast corners with a 5 % derate | at least 0 |  | ns |  |  |  | not measured |
 | worst hold slack at the slow and fast corners with a 5 % derate | at least 0 |  | ns |  |  |  | not measured |
-| small-signal negative resistance over ESR at the highest-CL code over fixed-seed mismatch samples (transistors) | at least 3 | 5.0942 |  | ss_cold sample 3 | 5.0942 | 5.2922 | met on the schematic |
-| spread of the cycle-by-cycle XIN amplitude over the last 20 us at the lowest-CL code, where the loop is fastest (transistors) | at most 1 | 0.019897 | % | tt code=0 | 0.00089899 | 0.019897 | met on the schematic |
+| small-signal negative resistance over ESR at the highest-CL code over fixed-seed mismatch samples (transistors) | at least 3 | 3.7853 |  | ss_cold sample 8 | 3.7853 | 6.0201 | met, core extracted |
+| spread of the cycle-by-cycle XIN amplitude over the last 20 us at the lowest-CL code, where the loop is fastest (transistors) | at most 1 | 0.031492 | % | ss_cold code=0 | 0.0022311 | 0.031492 | met, core extracted |
+| clock duty cycle at the lowest-CL code, at the smallest and largest XIN amplitude (transistors) | at least 45, at most 55 | 52.285 | % | ss_cold amp=0.6 code=0 | 50.279 | 52.285 | met, core extracted |
+| clock duty cycle at half the smallest steady XIN amplitude, as met early in start-up (transistors) | at least 40, at most 60 | 51.23 | % | ss_hot amp=0.15 | 50.474 | 51.23 | met, core extracted |
+| largest frequency step between adjacent codes, from the banks' load capacitance at all 128 codes and the crystal's pulling (transistors) | at most 1.8 | 1.5939 | ppm | ss_cold | 1.5325 | 1.5939 | met, core extracted |
+| adjacent codes whose frequency step from the bank sweep has the wrong sign (transistors) | at most 0 | 0 |  | tt | 0 | 0 | met, core extracted |
+| frequency at the lowest-CL code above the mid-code frequency, from the bank sweep (transistors) | at least 52 | 81.289 | ppm | ff_hot | 81.289 | 82.375 | met, core extracted |
+| mid-code frequency above the frequency at the highest-CL code, from the bank sweep (transistors) | at least 52 | 54.171 | ppm | ss_hot | 54.171 | 56.611 | met, core extracted |
 
 ![XIN, XOUT and CLK at tt](doc/top_tt.png)
 
-The plot shows the last 200 ns of the top bench at tt in the same run (schematic).
+The plot shows the last 200 ns of the top bench at tt in the same run (extracted core).
+
+The drawn cells have rows of their own in `signoff run signoff/core.toml -j 8` in the same CI run (SIGNOFF PASS), each from a short bench of the cell alone, extracted, at every corner.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| gain device transconductance at the start current, PLIM fed 12 uA and PSTV sunk 24 uA (schematic 2.01 mS at ss_hot) | at least 1.8 | 2.0096 | mS | ss_hot | 2.0096 | 2.81 | met, extracted |
+| VDET less VREP at 0.45 V peak and 25 MHz through 1 kOhm (schematic -23.9 mV at ss_hot to 30.3 mV at ff_hot) | at least -60, at most 60 | -32.574 | mV | ss_hot | -32.574 | 21.36 | met, extracted |
+| OTA transconductance at balance, inputs at 0.25 V, POTA sunk 2 uA, PSTV held 1.1 V below VDD (schematic 135.1 uS at ss_hot) | at least 120 | 133.87 | uS | ss_hot | 133.87 | 183.55 | met, extracted |
 
 ## Status
 
-Every transistor row of the specification is met on the schematic at every corner, with the amplitude's, the start margin's and the duty cycle's mismatch samples. Nothing is drawn or extracted yet, so no figure above comes from a layout. The Python model, the trim search logic with its OpenROAD flow, the drawn core and the datasheet are not built, so their rows are not measured, and they and three of the planted faults are listed in `signoff/pending`. The planted fault that disconnects the reference's start-up branch is run and caught by ref_step and ref_ramp.
+Every transistor row of the specification is met at every corner in the run above, with xo_amp, xo_det and xo_ota simulated from their extracted layouts, and with the amplitude's, the start margin's and the duty cycle's mismatch samples. signoff/core.toml passes DRC in KLayout and Magic, LVS and extraction for the three drawn cells, and its rows at every corner, and the planted layout fault (the OTA pair's drains exchanged) fails LVS of xo_ota as it must. The Python model, the trim search logic with its OpenROAD flow and the datasheet are not built, so their rows are not measured, and they and two planted faults are listed in `signoff/pending`. The planted fault that disconnects the reference's start-up branch is caught by ref_step and ref_ramp.
 
-The following were run outside the sign-off configuration once, and are not part of CI: xo_bias's bench at 1.62 and 1.98 V at every corner and at -40 and 85 C at the other process corners, and xo_buf's duty bench at the same crossings and with XIN's mean at 0.35 and 0.55 V. Both held their rows. The other blocks have not yet been run at the crossings.
+These records were run outside CI and are committed:
 
-The duty bench loads XIN with 14 pF of MIM in place of the C1 bank, because the bank's plate-bias node has no DC path while the supply ramps from 0 V. The drive bench reads the tail current by the starving device's schematic name, which has to change once xo_amp is drawn. A top bench run takes about 4.5 CPU-minutes.
+| Record | What was run | Result |
+|---|---|---|
+| `doc/crossings.md` | negres, drive (codes 0 and 127), refstart, top, bank and duty at eight crossings of process, supply, temperature and passives | every row met |
+| `doc/mismatch.md` | 50 fixed-seed samples of the drive bench at ss_cold and ff_hot (code 127), and of the duty bench at tt and at the crossing fs_cold (0.3 and 0.6 V) | no miss; the amplitude spans 0.406 to 0.492 V (sigma 15.2 mV at ss_cold, 12.0 mV at ff_hot) and the duty cycle 48.9 to 52.9 % |
+
+The banks, xo_bias and xo_buf are not drawn, and the wires between the blocks are estimated loads, not extracted. A balance of keeper current against switch leakage puts the crest of an off bank plate at or below VDD at the regulated amplitude, and above it only at amplitudes well beyond (2.3 to 2.8 V at 1 V of amplitude), which only a start-up overshoot of that size could cause. No noise analysis has been run. In the CI run, the operating points of three drive runs and three negres runs at ss_cold converged only through ngspice's transient fallback, which signoff notes because a node may float. The banks' off plates have no DC path other than leakage, by design.
+
+## Area
+
+The drawn cells' areas come from signoff's CELL.area_um2 in the core run. The rest is an estimate, labelled as such, from the device areas of the schematics (MIM and resistor bodies, MOSFET gates and junctions) with half as much again for spacing and wiring.
+
+| Part | Area (um2) | Source |
+|---|---|---|
+| xo_amp | 1,057 | drawn cell |
+| xo_det | 6,911 | drawn cell |
+| xo_ota | 1,255 | drawn cell |
+| xo_bank1 | 8,660 | estimate, 5,770 of devices |
+| xo_bank2 | 11,360 | estimate, 7,575 of devices |
+| xo_bias | 3,630 | estimate, 2,421 of devices |
+| xo_buf | 2,120 | estimate, 1,413 of devices |
+| whole IP | about 35,000 (0.035 mm2) | estimate |
+
+| Cell | Layout |
+|---|---|
+| xo_amp | ![xo_amp](doc/layout_xo_amp.png) |
+| xo_det | ![xo_det](doc/layout_xo_det.png) |
+| xo_ota | ![xo_ota](doc/layout_xo_ota.png) |
 
 ## Ports
 
@@ -91,7 +131,7 @@ You need ngspice, Magic, netgen and KLayout, the SKY130 PDK under `$PDK_ROOT`, P
 | `make mismatch` | runs 50 fixed-seed mismatch samples of the drive bench at ss_cold and ff_hot and of the duty bench at tt and at the crossing fs_cold, and writes `doc/mismatch.md` |
 | `make crossings` | runs the negres, drive, duty, refstart, bank and top benches at the crossings of the corners from `signoff/crossings/crossings.toml`, which CI does not run, and writes `doc/crossings.md` |
 
-`.ci/run` installs what the tests use and runs `make test`. The mismatch and crossing records take about an hour each on 8 cores and are not part of CI.
+`.ci/run` installs what the tests use and runs `make test`. The crossing record takes about half an hour and the mismatch record about an hour on 8 cores, and neither is part of CI.
 
 ## Layout of the repository
 
