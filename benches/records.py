@@ -6,6 +6,7 @@ import math
 import re
 import subprocess
 import sys
+import tomllib
 from datetime import datetime, timezone
 from collections import defaultdict
 from pathlib import Path
@@ -14,6 +15,8 @@ from pathlib import Path
 class RecordError(Exception):
     pass
 
+
+LIMITS = Path(__file__).parents[1] / "signoff" / "graxtal.limits.toml"
 
 MISMATCH_HEADER = """# Mismatch record
 
@@ -46,6 +49,23 @@ def run_note(root):
         return f"The record was written on {day} from a tree outside git.\n\n"
     state = " with uncommitted changes to the netlists or benches" if changed else ""
     return f"The record was written on {day} from the netlists and benches of commit {commit}{state}.\n\n"
+
+
+def read_limits(path, names):
+    """Lower and upper bounds of the named rows of a signoff limits file."""
+    path = Path(path)
+    if not path.exists():
+        raise RecordError(f"{path} is missing")
+    try:
+        rows = {row["name"]: row for row in tomllib.loads(path.read_text()).get("spec", [])}
+    except (tomllib.TOMLDecodeError, KeyError) as error:
+        raise RecordError(f"{path} cannot be read: {error}") from None
+    limits = {}
+    for name in names:
+        if name not in rows or "min" not in rows[name] or "max" not in rows[name]:
+            raise RecordError(f"{path} gives no lower and upper bound for {name}")
+        limits[name] = (float(rows[name]["min"]), float(rows[name]["max"]))
+    return limits
 
 
 def read_values(path):
@@ -113,14 +133,11 @@ def main():
         if sys.argv[1] == "mismatch":
             if len(sys.argv) < 5:
                 sys.exit(usage)
-            limits = {"amplitude_mismatch": (0.3, 0.6), "duty_mismatch": (45.0, 55.0)}
             groups = {}
             for path in sys.argv[4:]:
                 print(f"reading {path}")
                 groups.update(read_samples(path))
-            unknown = sorted({row for row, _ in groups} - set(limits))
-            if unknown:
-                raise RecordError(f"no limit is known for {', '.join(unknown)}")
+            limits = read_limits(LIMITS, sorted({row for row, _ in groups}))
             text = (MISMATCH_HEADER.format(crossing=sys.argv[3]) + run_note(Path(__file__).parents[1])
                     + mismatch_table(groups, limits) + "\n")
         else:

@@ -145,5 +145,5 @@ With the AC coupling of 0.1 pF, only 0.66 of XIN's swing reached the pair, becau
 Operating point of the whole IP
 -------------------------------
 
-With the larger buffer pair, ngspice's dynamic gmin stepping found an operating point at ss_cold with XIN near -1.3 kV and XOUT at VDD, in the duty and bank benches alike. The res_xhigh_po model's voltage coefficient cuts the bias resistor off at such voltages, so the solution is consistent for the simulator and absurd for the circuit. The transient and AC benches of the whole IP now find their operating point by source stepping (gminsteps=0), which ramps the supplies as the circuit does. In the bank bench, source stepping left the off plates, which rest on currents near a picoampere at -40 C, at levels that changed from code to code, and the step from code 119 to 120 read 1.77 ppm against 1.59 ppm. The bank bench therefore uses five steps of spice3 gmin stepping, which gave 1.594 ppm at ss_cold, within 0.002 ppm of the figure before the buffer changed.
+With the larger buffer pair, ngspice's dynamic gmin stepping found an operating point at ss_cold with XIN near -1.3 kV and XOUT at VDD, in the duty and bank benches alike. The res_xhigh_po model's voltage coefficient cuts the bias resistor off at such voltages, so the solution is consistent for the simulator and absurd for the circuit. The transient and AC benches of the whole IP now find their operating point by source stepping (gminsteps=0), which ramps the supplies as the circuit does. In the bank bench, source stepping left the off plates, which rest on currents near a picoampere at -40 C, at levels that changed from code to code, and the step from code 119 to 120 read 1.77 ppm against 1.59 ppm. Source stepping with abstol at 1e-15 A, or with gmin at 1e-15 S, made it worse (2.22 and 2.27 ppm, the latter with six wrong-sign steps), and gmin at 1e-18 S overflowed. The bank bench therefore uses five steps of spice3 gmin stepping, which gave 1.594 ppm at ss_cold, within 0.002 ppm of the figure before the buffer changed.
 

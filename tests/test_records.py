@@ -64,3 +64,19 @@ def test_run_note_names_the_commit_or_its_absence(tmp_path):
     assert "outside git" in records.run_note(tmp_path)
     note = records.run_note(Path(__file__).resolve().parents[1])
     assert "commit" in note and note.endswith(".\n\n")
+
+
+def test_limits_come_from_the_limits_file(tmp_path):
+    case = Path(__file__).parent / "cases" / "records_limits.toml"
+    assert records.read_limits(case, ["amplitude_mismatch"]) == {"amplitude_mismatch": (0.3, 0.6)}
+    with pytest.raises(records.RecordError):
+        records.read_limits(case, ["loop_pm"])
+    with pytest.raises(records.RecordError):
+        records.read_limits(case, ["duty_mismatch"])
+    with pytest.raises(records.RecordError):
+        records.read_limits(tmp_path / "missing.toml", ["amplitude_mismatch"])
+    (tmp_path / "garbled.toml").write_text("[[spec]\nname = ")
+    with pytest.raises(records.RecordError):
+        records.read_limits(tmp_path / "garbled.toml", ["amplitude_mismatch"])
+    locked = records.read_limits(records.LIMITS, ["amplitude_mismatch", "duty_mismatch"])
+    assert locked == {"amplitude_mismatch": (0.3, 0.6), "duty_mismatch": (45.0, 55.0)}

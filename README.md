@@ -1,6 +1,6 @@
 # graxtal
 
-graxtal is a 25 MHz amplitude-regulated Pierce crystal oscillator for SKY130, meant as the reference clock of an Ethernet or optical-link PHY. It runs from 1.62 to 1.98 V over -40 to 85 C. A peak detector on XIN sets the current of a class-A NMOS Pierce stage, so that the amplifier's negative resistance falls to the crystal's ESR at about 0.46 V peak instead of driving the crystal rail to rail. Two switched MIM banks set the load capacitance from a 7-bit code, and a squaring buffer turns XIN into a VDD-level clock.
+graxtal is a 25 MHz amplitude-regulated Pierce crystal oscillator for SKY130, meant as the reference clock of an Ethernet or optical-link PHY. It runs from 1.62 to 1.98 V over -40 to 85 C. A peak detector on XIN sets the current of a class-A NMOS Pierce stage, so that the amplifier's negative resistance falls to the crystal's ESR at about 0.46 V peak (drive bench in the CI run below, extracted core) instead of driving the crystal rail to rail. Two switched MIM banks set the load capacitance from a 7-bit code, and a squaring buffer turns XIN into a VDD-level clock.
 
 ```
   XIN o---+-----------+-----------+--------[ xo_amp ]--------+---o XOUT
@@ -85,7 +85,7 @@ These records were run outside CI and are committed:
 | `doc/crossings.md` | negres, drive (codes 0 and 127), refstart, top, bank and duty at eight crossings of process, supply, temperature and passives | every row met |
 | `doc/mismatch.md` | 50 fixed-seed samples of the drive bench at ss_cold and ff_hot (code 127), and of the duty bench at tt and at the crossing fs_cold (0.3 and 0.6 V) | no miss; the amplitude spans 0.406 to 0.492 V (sigma 15.2 mV at ss_cold, 12.0 mV at ff_hot) and the duty cycle 48.9 to 52.9 % |
 
-The banks, xo_bias and xo_buf are not drawn, and the wires between the blocks are estimated loads, not extracted. A balance of keeper current against switch leakage puts the crest of an off bank plate at or below VDD at the regulated amplitude, and above it only at amplitudes well beyond (2.3 to 2.8 V at 1 V of amplitude), which only a start-up overshoot of that size could cause. No noise analysis has been run. In the CI run, the operating points of three drive runs and three negres runs at ss_cold converged only through ngspice's transient fallback, which signoff notes because a node may float. The banks' off plates have no DC path other than leakage, by design.
+The banks, xo_bias and xo_buf are not drawn, and the wires between the blocks are estimated loads, not extracted. A balance of keeper current against switch leakage, from standalone DC sweeps of one bit outside CI (doc/design_notes.rst), puts the crest of an off bank plate at or below VDD at the regulated amplitude, and above it only at amplitudes well beyond (2.3 to 2.8 V at 1 V of amplitude), which only a start-up overshoot of that size could cause. No noise analysis has been run. In the CI run, the operating points of three drive runs and three negres runs at ss_cold converged only through ngspice's transient fallback, which signoff notes because a node may float. The banks' off plates have no DC path other than leakage, by design.
 
 ## Area
 
