@@ -13,7 +13,7 @@ graxtal is a 25 MHz amplitude-regulated Pierce crystal oscillator for SKY130, me
   [ xo_bias ] --> currents into local diodes: PLIM (xo_amp), PDET and NBIAS (xo_det), POTA (xo_ota)
 ```
 
-The detector is AC coupled: XIN reaches an NMOS peak follower through 0.5 pF, whose gate is biased from a matched replica diode. The follower charges a hold capacitor at the crests, a set-point resistor drops I_d R_set below it, and the OTA compares that node (VDET) with the replica's source (VREP). With no signal VDET lies well below VREP, so the OTA asks for full current and the oscillator starts. As the amplitude grows, the OTA's current output, copied 50 times into the amplifier's starving PMOS, lowers the tail current until the loss and the negative resistance balance. A limiter in series with the starving device caps the start current near 600 uA. The set-point current I_d is a sum of PTAT and CTAT currents from xo_bias, so that the amplitude stays flat over temperature. xo_bias passes currents, not gate voltages, so that every mirror that sets the amplitude has its reference diode beside it.
+The detector is AC coupled: XIN reaches an NMOS peak follower through 0.5 pF, whose gate is biased from a matched replica diode. The follower charges a hold capacitor at the crests, a set-point resistor drops I_d R_set below it, and the OTA compares that node (VDET) with the replica's source (VREP). With no signal VDET lies well below VREP, so the OTA asks for full current and the oscillator starts. As the amplitude grows, the OTA's current output, copied 50 times into the amplifier's starving PMOS, lowers the tail current until the loss and the negative resistance balance. A limiter in series with the starving device caps the start current. The set-point current I_d is a sum of PTAT and CTAT currents from xo_bias, so that the amplitude stays flat over temperature. xo_bias passes currents, not gate voltages, so that every mirror that sets the amplitude has its reference diode beside it.
 
 Each load bank is a fixed MIM and seven binary bits of one repeated 42.7 fF (C1) or 53.5 fF (C2) MIM unit, with a switch and off-state keepers that scale with the bit. The clock buffer takes XIN through 0.6 pF, so it compares only XIN's swing with its own reference and does not depend on the DC level that the amplifier sets.
 
