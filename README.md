@@ -21,7 +21,7 @@ Each load bank is a fixed MIM and seven binary bits of one repeated 42.7 fF (C1)
 
 The table below is the specification table of the CI run named in its caption. Rows that are not met or not yet built are listed in `signoff/pending` with their reasons.
 
-Figures of `signoff run signoff/graxtal.toml -j 8` in `.ci/run` on a clean clone of commit 1214588 (2026-12-25, SIGNOFF OPEN; the whole of CI took 18.0 minutes on 8 cores). The benches simulate xo_amp, xo_det and xo_ota from their extracted layouts (parallel fingers merged), and xo_bias, the banks and xo_buf from their schematics with estimated wire loads. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C), with fixed-seed mismatch where a row asks for samples. The simulated clock frequency lies about 330 ppm below the crystal's, because trapezoidal integration at 0.4 ns steps lowers an LC resonance by that much. Rows marked not measured belong to the model, the trim logic and its flow, which are not built yet.
+Figures of `signoff run signoff/graxtal.toml -j 8` in `.ci/run` on a clean clone of commit 15df259 (2026-12-25, SIGNOFF OPEN; the whole of CI took 18.1 minutes on 8 cores). The benches simulate xo_amp, xo_det and xo_ota from their extracted layouts (parallel fingers merged), and xo_bias, the banks and xo_buf from their schematics with estimated wire loads. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C), with fixed-seed mismatch where a row asks for samples. The simulated clock frequency lies about 330 ppm below the crystal's, because trapezoidal integration at 0.4 ns steps lowers an LC resonance by that much. Rows marked not measured belong to the model, the trim logic and its flow, which are not built yet.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
