@@ -4,11 +4,15 @@ PYTHON ?= python3
 JOBS ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))
 CORNERS := tt ss_cold ss_hot ff_hot
+comma := ,
+space := $(empty) $(empty)
 GMID := $(foreach corner,$(CORNERS),sizing/nfet_01v8_$(corner).csv sizing/pfet_01v8_$(corner).csv)
 
-.PHONY: all sim test unit signoff gmid clean mismatch crossings
+.PHONY: all sim test unit signoff gmid clean mismatch crossings tables noise
 
 all: sim
+
+include rtl/logic.mk
 
 # Regenerate the gm/ID tables from the kit's models
 gmid:
@@ -39,6 +43,11 @@ crossings: extracted
 unit:
 	$(PYTHON) -m pytest -q tests
 
+# Regenerate the logic bench's frequency tables from the bank bench at every corner
+tables: extracted
+	signoff sim signoff/graxtal.toml bank --corner $(subst $(space),$(comma),$(CORNERS)) -j $(JOBS) --out build/tables
+	$(PYTHON) model/tables.py build/tables/spec/bank tests/cases $(CORNERS)
+
 # Draw the oscillator core into build/gds
 .PHONY: layout
 layout:
@@ -53,7 +62,7 @@ extracted: layout
 	  build/extracted/xo_ota.spice
 
 # Run every configuration whole and side by side; SIGNOFF FAIL and ERROR exit non-zero
-signoff: extracted
+signoff: extracted logic
 	@mkdir -p build/logs; \
 	for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \

@@ -158,7 +158,8 @@ def measure_drive(folder):
     point = steady_point(levels)
     if start <= 0:
         raise MeasureError("the tail current with no signal is not positive")
-    return {"amp_v": point["amp"], "tail_fraction": point["tail"] / start, "xout_min_v": point["xout_min"],
+    return {"amp_v": point["amp"], "tail_fraction": point["tail"] / start, "tail_ua": 1e6 * point["tail"],
+            "xout_min_v": point["xout_min"],
             "cl_pf": point["cl"] * 1e12, "esr_ohm": point["esr"]}
 
 

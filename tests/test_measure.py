@@ -123,6 +123,7 @@ def test_measure_drive_finds_the_known_point(tmp_path):
     assert figures["amp_v"] == pytest.approx(0.4 + 0.1 * 37.5 / 80, abs=5e-3)
     assert figures["cl_pf"] == pytest.approx(8.0, rel=1e-2)
     assert figures["tail_fraction"] == pytest.approx((2e-4 + (37.5 / 80) * (1e-4 - 2e-4)) / 5e-4, rel=2e-2)
+    assert figures["tail_ua"] == pytest.approx(1e6 * (2e-4 + (37.5 / 80) * (1e-4 - 2e-4)), rel=2e-2)
 
 
 def test_measure_drive_rejects_missing_and_garbled_records(tmp_path):

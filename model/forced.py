@@ -1,0 +1,273 @@
+# Amplifier with its tail held: negative resistance, detector and OTA at the pins
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import measure  # noqa: E402
+
+from model import spice  # noqa: E402
+
+DRIVE_HZ = 25.016e6
+REST_S = 6e-6
+LEVEL_S = 12e-6
+STEP_S = 0.8e-9
+RAMP_S = 0.2e-6
+
+FIXTURE = """
+* supply and trim
+vsup vdd 0 {{vdd}}
+xtrim t0 t1 t2 t3 t4 t5 t6 vdd 0 trim_drive code={code}
+
+* IP with the loop opened, board, clock load and the second OTA's bias
+xdut xin xout clk t0 t1 t2 t3 t4 t5 t6 vdd 0 vssamp vforce vdet vrep pota2 pstv2 graxtal_forced
+vtail vssamp 0 0
+xpads xin xout 0 board
+cclk clk 0 100f
+ipota2 pota2 0 2u
+vpstv2 pstv2 0 {{vdd - 1.1}}
+"""
+
+
+def sweep_deck(code, low=-0.3, high=0.3, seconds=2e-3):
+    """Tail current against the OTA's input offset with no signal, from a slow ramp of the offset.
+    A DC sweep of the whole IP jumped at ss_cold to a false operating point, in which the bias
+    resistor's voltage coefficient cut it off, so the ramp starts from one operating point and the
+    circuit follows its own solution from there."""
+    hold = 50e-6
+    return spice.deck_head(f"forced sweep at code {code}") + FIXTURE.format(code=code) + f"""
+voffset vforce vrep pwl(0 {low} {hold:.4e} {low} {hold + seconds:.4e} {high})
+.options gminsteps=0
+.control
+set wr_singlescale
+set wr_vecnames
+op
+print v(xin) v(xout)
+tran 1u {hold + seconds:.4e} {hold:.4e} 1u
+let offset = v(vforce) - v(vrep)
+let tail = i(vtail)
+linearize offset tail
+wrdata sweep.txt offset tail
+.endc
+.end
+"""
+
+
+def check_operating_point(log):
+    """Refuse an operating point in which the bias resistor carries current, which only a false
+    solution of the simulator has."""
+    gap = abs(spice.printed(log, "v(xin)") - spice.printed(log, "v(xout)"))
+    if gap > 0.05:
+        raise spice.SimulationError(f"false operating point, XIN and XOUT differ by {gap:.3f} V at DC")
+
+
+def read_sweep(folder):
+    data = spice.read_columns(Path(folder, "sweep.txt"), 2)
+    offset, tail = data[:, 1], data[:, 2]
+    if len(offset) < 10 or np.ptp(tail) <= 0 or np.any(np.diff(offset) <= 0):
+        raise spice.SimulationError("the offset sweep holds too few points, a flat tail current or a falling offset")
+    return offset, tail
+
+
+def offset_for(offset, tail, current):
+    """Offset at which the swept tail current equals current, whichever way the OTA turns."""
+    order = np.argsort(tail)
+    if not tail.min() < current < tail.max():
+        raise spice.SimulationError(f"the tail current never reaches {current * 1e6:.1f} uA "
+                                    f"({tail.min() * 1e6:.1f} to {tail.max() * 1e6:.1f} uA)")
+    return float(np.interp(current, tail[order], offset[order]))
+
+
+def run(name, deck, folder, outputs=()):
+    """Run a deck of the whole IP and refuse a false operating point."""
+    log = spice.run(name, deck, folder, outputs)
+    check_operating_point(log)
+    return log
+
+
+def check_means(table, time, limit=0.3):
+    """Refuse a record whose XIN and XOUT means differ at its end by more than the bias resistor's
+    rectification of the swing explains (up to 0.1 V seen at tt); a false solution differs by about 1 V."""
+    inside = table["time"] >= time
+    gap = abs(table["xin"][inside].mean() - table["xout"][inside].mean())
+    if gap > limit:
+        raise spice.SimulationError(f"false solution, the means of XIN and XOUT differ by {gap:.3f} V")
+
+
+def schedule(plateaus):
+    """Start and end of every plateau after the rest."""
+    starts = REST_S + LEVEL_S * np.arange(len(plateaus))
+    return [(start, start + LEVEL_S) for start in starts]
+
+
+def forced_deck(code, plateaus):
+    """Transient with the drive and the offset stepped through (amplitude, offset) plateaus."""
+    envelope = ["0 0", f"{REST_S:.4e} 0"]
+    offsets = [f"0 {plateaus[0][1]:.6f}", f"{REST_S:.4e} {plateaus[0][1]:.6f}"]
+    for (start, end), (amplitude, offset) in zip(schedule(plateaus), plateaus):
+        envelope += [f"{start + RAMP_S:.4e} {{{amplitude:.6f}/zxin}}", f"{end:.4e} {{{amplitude:.6f}/zxin}}"]
+        offsets += [f"{start + RAMP_S:.4e} {offset:.6f}", f"{end:.4e} {offset:.6f}"]
+    stop = REST_S + LEVEL_S * len(plateaus)
+    return spice.deck_head(f"forced drive at code {code}") + FIXTURE.format(code=code) + f"""
+.param zxin=750
+* sine current in place of the crystal, stepped in amplitude, and the OTA's offset
+venv env 0 pwl({' '.join(envelope)})
+bdrive xout drive i = v(env)*sin(6.283185307*{DRIVE_HZ}*time)
+iprobe xout drive dc 0 ac 1
+rdrive xout drive 1meg
+vmeter drive xin 0
+voffset vforce vrep pwl({' '.join(offsets)})
+
+.options method=trap gminsteps=0
+.control
+op
+print v(xin) v(xout)
+ac lin 1 {DRIVE_HZ} {DRIVE_HZ}
+let zmeasured = mag(v(xin)/i(vmeter))
+alterparam zxin = $&zmeasured
+reset
+save v(xin) v(xout) i(vmeter) i(vtail) v(vdet) v(vrep)
+tran {STEP_S} {stop:.4e} 0 {STEP_S}
+let detector = v(vdet) - v(vrep)
+wrdata forced.txt v(xin) v(xout) i(vmeter) i(vtail) detector
+.endc
+.end
+"""
+
+
+def measure_plateaus(folder, plateaus, share=0.4):
+    """Amplitude, negative resistance, ESR, CL, tail, XIN mean and detector output of every plateau."""
+    table = measure.read_wrdata(Path(folder, "forced.txt"), ["xin", "xout", "current", "tail", "detector"])
+    check_means(table, schedule(plateaus)[-1][1] - 2e-6)
+    found = []
+    for (begin, end), (_, offset) in zip(schedule(plateaus), plateaus):
+        span = (table["time"] >= begin + RAMP_S) & (table["time"] <= end)
+        if span.sum() < 100:
+            raise spice.SimulationError(f"the plateau ending at {end:.3g} s was not simulated")
+        hertz = measure.frequency(table["time"][span], table["current"][span], 0.0)
+        periods = np.floor(share * LEVEL_S * hertz)
+        inside = (table["time"] >= end - periods / hertz) & (table["time"] <= end)
+        time = table["time"][inside]
+        value = measure.impedance(time, table["xin"][inside] - table["xout"][inside], table["current"][inside], hertz)
+        load = measure.load_capacitance(value.imag, hertz)
+        found.append({"amp": float(np.ptp(table["xin"][inside]) / 2), "rneg": float(-value.real),
+                      "esr": float(measure.esr(load)), "cl": float(load), "offset": offset,
+                      "tail": measure.mean_over(time, table["tail"][inside]),
+                      "mean": measure.mean_over(time, table["xin"][inside]),
+                      "detector": measure.mean_over(time, table["detector"][inside]),
+                      "pins": float(np.ptp(table["xin"][inside] - table["xout"][inside]) / 2)})
+    return table, found
+
+
+def response_deck(code, offset):
+    """Small-signal tail current per volt at the OTA's input, about the operating point at offset."""
+    return spice.deck_head(f"forced response at code {code}") + FIXTURE.format(code=code) + f"""
+voffset vforce vrep dc {offset:.6f} ac 1
+.options gminsteps=0
+.control
+set wr_singlescale
+set wr_vecnames
+op
+print i(vtail) v(xin) v(xout)
+ac dec 20 10 1e8
+let hertz = real(frequency)
+let response_real = real(i(vtail))
+let response_imag = imag(i(vtail))
+wrdata response.txt hertz response_real response_imag
+.endc
+.end
+"""
+
+
+def read_response(folder):
+    data = spice.read_columns(Path(folder, "response.txt"), 3)
+    return data[:, 1], data[:, 2] + 1j * data[:, 3]
+
+
+def small_signal_deck(code, offset):
+    """Negative resistance and CL at the pins, small signal, with the tail held at offset."""
+    return spice.deck_head(f"small-signal negative resistance at code {code}") + FIXTURE.format(code=code) + f"""
+voffset vforce vrep dc {offset:.6f}
+iac xout drive dc 0 ac 1
+rac xout drive 1meg
+vmeter drive xin 0
+.options gminsteps=0
+.control
+op
+print i(vtail) v(xin) v(xout)
+ac lin 1 {DRIVE_HZ} {DRIVE_HZ}
+let z = (v(xin) - v(xout))/i(vmeter)
+let rneg_ohm = -real(z)
+let cl_pf = -1e12/(2*pi*{DRIVE_HZ}*imag(z))
+print rneg_ohm cl_pf
+.endc
+.end
+"""
+
+
+def detector_seconds(table, step_time, before, after, periods=4):
+    """Time from the middle of an amplitude step until the detector's cycle mean covers 63 % of its step."""
+    period = 1 / DRIVE_HZ
+    edges = step_time + period * periods * np.arange(int(4e-6 / (period * periods)))
+    centres = edges + period * periods / 2
+    means = np.array([table["detector"][(table["time"] >= begin) & (table["time"] < begin + period * periods)].mean()
+                      for begin in edges])
+    if after == before:
+        raise spice.SimulationError("the detector did not move with the amplitude step")
+    share = (means - before) / (after - before)
+    reached = np.nonzero(share >= 1 - np.exp(-1))[0]
+    if len(reached) == 0:
+        raise spice.SimulationError("the detector did not settle within 4 us of the amplitude step")
+    index = reached[0]
+    crossing = centres[index]
+    if index > 0:
+        fraction = (1 - np.exp(-1) - share[index - 1]) / (share[index] - share[index - 1])
+        crossing = centres[index - 1] + fraction * (centres[index] - centres[index - 1])
+    return float(max(crossing - (step_time + RAMP_S / 2), period))
+
+
+def closed_deck(code, amps):
+    """The whole IP with its loop closed, driven through amplitude levels, as the drive bench does."""
+    envelope = ["0 0", f"{REST_S:.4e} 0"]
+    for index, amplitude in enumerate(amps):
+        start = REST_S + LEVEL_S * index
+        envelope += [f"{start + RAMP_S:.4e} {{{amplitude:.6f}/zxin}}", f"{start + LEVEL_S:.4e} {{{amplitude:.6f}/zxin}}"]
+    stop = REST_S + LEVEL_S * len(amps)
+    return spice.deck_head(f"closed-loop drive at code {code}") + f"""
+.param zxin=750
+vsup vdd 0 {{vdd}}
+xtrim t0 t1 t2 t3 t4 t5 t6 vdd 0 trim_drive code={code}
+xdut xin xout clk t0 t1 t2 t3 t4 t5 t6 vdd 0 vssamp graxtal_core
+vtail vssamp 0 0
+xpads xin xout 0 board
+cclk clk 0 100f
+venv env 0 pwl({' '.join(envelope)})
+bdrive xout drive i = v(env)*sin(6.283185307*{DRIVE_HZ}*time)
+iprobe xout drive dc 0 ac 1
+rdrive xout drive 1meg
+vmeter drive xin 0
+
+.options method=trap gminsteps=0
+.control
+op
+print v(xin) v(xout)
+ac lin 1 {DRIVE_HZ} {DRIVE_HZ}
+let zmeasured = mag(v(xin)/i(vmeter))
+alterparam zxin = $&zmeasured
+reset
+save v(xin) v(xout) v(env) i(vmeter) i(vtail)
+tran {STEP_S} {stop:.4e} 0 {STEP_S}
+wrdata drive.txt v(xin) v(xout) i(vmeter) i(vtail) v(env)
+.endc
+.end
+"""
+
+
+def measure_closed(folder):
+    """Steady amplitude of the closed loop where -Re(Z) falls to the ESR."""
+    table = measure.read_wrdata(Path(folder, "drive.txt"), ["xin", "xout", "current", "tail", "envelope"])
+    check_means(table, table["time"][-1] - 2e-6)
+    _, levels = measure.drive_levels(table)
+    return measure.steady_point(levels)

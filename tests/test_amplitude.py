@@ -1,0 +1,144 @@
+# Tests of the amplitude loop equations
+
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from model import amplitude, crystal  # noqa: E402
+
+
+def known_law():
+    amps = [0.40, 0.40, 0.50, 0.50]
+    tails = [50e-6, 200e-6, 200e-6, 50e-6]
+    ratios = [1.0 * (tail / 100e-6) ** 1.1 * (0.45 / amp) ** 0.9 for amp, tail in zip(amps, tails)]
+    return amplitude.PowerLaw(amps, tails, ratios)
+
+
+def test_power_law_recovers_its_exponents():
+    law = known_law()
+    assert law.alpha == pytest.approx(1.1, abs=1e-9)
+    assert law.beta == pytest.approx(0.9, abs=1e-9)
+    assert float(law(0.45, 100e-6)) == pytest.approx(1.0, rel=1e-9)
+    assert law.slope_tail(0.45, 100e-6) == pytest.approx(1.1 / 100e-6, rel=1e-9)
+    assert law.slope_amp(0.45, 100e-6) == pytest.approx(-0.9 / 0.45, rel=1e-9)
+
+
+def test_power_law_cross_term_from_four_points():
+    amps = [0.40, 0.40, 0.50, 0.50]
+    tails = [50e-6, 200e-6, 200e-6, 50e-6]
+
+    def truth(amp, tail):
+        u, v = math.log(tail / 100e-6), math.log(amp / math.sqrt(0.2))
+        return math.exp(0.1 + 1.0 * u - 1.2 * v + 0.5 * u * v)
+
+    law = amplitude.PowerLaw(amps, tails, [truth(amp, tail) for amp, tail in zip(amps, tails)])
+    assert law.gamma == pytest.approx(0.5, abs=1e-9)
+    assert float(law(0.45, 120e-6)) == pytest.approx(truth(0.45, 120e-6), rel=1e-9)
+    step = 1e-9
+    assert law.slope_tail(0.45, 120e-6) == pytest.approx(
+        (truth(0.45, 120e-6 + step) - truth(0.45, 120e-6 - step)) / (2 * step), rel=1e-5)
+    assert law.slope_amp(0.45, 120e-6) == pytest.approx(
+        (truth(0.45 + 1e-7, 120e-6) - truth(0.45 - 1e-7, 120e-6)) / 2e-7, rel=1e-5)
+
+
+def test_power_law_refuses_points_on_one_line():
+    with pytest.raises(amplitude.ModelError):
+        amplitude.PowerLaw([0.4, 0.4, 0.4], [50e-6, 100e-6, 200e-6], [0.5, 1.0, 2.0])
+    with pytest.raises(amplitude.ModelError):
+        amplitude.PowerLaw([0.4, 0.5], [50e-6, 100e-6], [0.5, 1.0])
+
+
+def plateau(amp, tail, detector):
+    return {"amp": amp, "tail": tail, "detector": detector}
+
+
+def test_detector_plane_has_both_gains():
+    points = [plateau(0.40, 50e-6, 0.7 * (0.40 - 0.45) + 60 * 50e-6),
+              plateau(0.40, 200e-6, 0.7 * (0.40 - 0.45) + 60 * 200e-6),
+              plateau(0.50, 200e-6, 0.7 * (0.50 - 0.45) + 60 * 200e-6)]
+    detector = amplitude.Detector(points)
+    assert detector.gain_amp == pytest.approx(0.7, rel=1e-9)
+    assert detector.gain_tail == pytest.approx(60, rel=1e-9)
+
+
+def synthetic_loop(ota_sign=-1):
+    law = known_law()
+    points = [plateau(0.40, 50e-6, 0.7 * (0.40 - 0.45)), plateau(0.40, 200e-6, 0.7 * (0.40 - 0.45)),
+              plateau(0.50, 200e-6, 0.7 * (0.50 - 0.45))]
+    offsets = np.linspace(-0.3, 0.3, 601)
+    ota = amplitude.Ota(offsets, np.clip(100e-6 + ota_sign * 5e-3 * offsets, 0, 500e-6))
+    return law, amplitude.Detector(points), ota
+
+
+def test_steady_point_of_a_known_loop():
+    law, detector, ota = synthetic_loop()
+    amp, tail = amplitude.steady_point(law, detector, ota)
+    assert amp == pytest.approx(0.45, abs=1e-3)
+    assert tail == pytest.approx(100e-6, rel=1e-2)
+
+
+def two_pole(hertz, gain, first, second):
+    return gain / ((1 + 1j * hertz / first) * (1 + 1j * hertz / second))
+
+
+def test_phase_margin_of_a_known_two_pole_loop():
+    hertz = np.logspace(0, 7, 1401)
+    low, high = 10.0, 1.5e3
+
+    # solve |L| = 1 by bisection on the closed form
+    left, right = 1.0, 1e7
+    for _ in range(200):
+        middle = math.sqrt(left * right)
+        if 100 / math.sqrt((1 + (middle / low) ** 2) * (1 + (middle / high) ** 2)) > 1:
+            left = middle
+        else:
+            right = middle
+    crossover = left
+    expected = 180 - math.degrees(math.atan(crossover / low)) - math.degrees(math.atan(crossover / high))
+    margin, found = amplitude.phase_margin(hertz, two_pole(hertz, 100, low, high))
+    assert found == pytest.approx(crossover, rel=1e-3)
+    assert margin == pytest.approx(expected, abs=0.2)
+    assert 50 < margin < 70
+
+
+def test_phase_margin_of_positive_feedback_fails():
+    hertz = np.logspace(0, 7, 1401)
+    margin, _ = amplitude.phase_margin(hertz, two_pole(hertz, -100, 10.0, 10e3))
+    assert margin <= 0
+
+
+def test_phase_margin_refuses_a_garbled_grid():
+    with pytest.raises(amplitude.ModelError):
+        amplitude.phase_margin(np.array([10.0, 5.0]), np.array([2.0, 1.0]))
+    with pytest.raises(amplitude.ModelError):
+        amplitude.phase_margin(np.array([1.0, 10.0]), np.array([np.nan, 1.0]))
+
+
+def test_loop_sign_follows_the_ota():
+    hertz = np.logspace(1, 7, 601)
+    for sign, negative_feedback in ((-1, True), (1, False)):
+        law, detector, ota = synthetic_loop(sign)
+        response = np.full(len(hertz), sign * 5e-3, dtype=complex)
+        gain = amplitude.loop_gain(hertz, law, detector, 0.45, 100e-6, response, 200e-9)
+        assert (gain[0].real > 0) == negative_feedback
+        margin, _ = amplitude.phase_margin(hertz, gain)
+        assert (margin > 50) == negative_feedback
+
+
+def test_envelope_plant_is_a_pole_at_the_compression_rate():
+    law = known_law()
+    plant = amplitude.envelope_plant(np.array([0.0]), law, 0.45, 100e-6)[0]
+    rate = crystal.MOTIONAL_OHM / (2 * crystal.MOTIONAL_H)
+    assert plant.real == pytest.approx((1.1 / 100e-6) / (0.9 / 0.45), rel=1e-9)
+    assert rate * 0.45 * 0.9 / 0.45 == pytest.approx(rate * 0.9)
+
+
+def test_startup_of_a_constant_growth_rate():
+    rate = 5000.0
+    assert amplitude.startup_seconds(lambda amp: rate, start=1e-6, goal=0.4, step=1e-7) == pytest.approx(
+        math.log(0.4 / 1e-6) / rate, rel=1e-3)
+    assert amplitude.startup_seconds(lambda amp: 0.0, limit=1e-4) == math.inf
