@@ -123,10 +123,78 @@ def figures_table(values):
     return "\n".join(lines)
 
 
+CONFIGURATION = Path(__file__).parents[1] / "signoff" / "graxtal.toml"
+BEGIN, END = "<!-- characteristics -->", "<!-- end characteristics -->"
+
+
+def read_rows(paths):
+    """Every [[spec]] row of the given configuration files, in file order."""
+    rows = []
+    for path in paths:
+        path = Path(path)
+        if not path.exists():
+            raise RecordError(f"{path} is missing")
+        try:
+            rows += tomllib.loads(path.read_text()).get("spec", [])
+        except tomllib.TOMLDecodeError as error:
+            raise RecordError(f"{path} cannot be read: {error}") from None
+    return rows
+
+
+def source_of(row, netlists):
+    about = row.get("about", "")
+    for word, source in (("(model", "model"), ("(Verilator)", "Verilator"), ("(Icarus)", "Icarus")):
+        if word in about:
+            return source
+    if row["name"].startswith("flow_"):
+        return "OpenROAD flow"
+    return "transistors, " + ", ".join(sorted(netlists)) if netlists else "transistors"
+
+
+def characteristics_table(rows, values, netlists):
+    """Least, typical (median at tt) and greatest value of every row over its corners and samples."""
+    lines = ["| Parameter | Min | Typ | Max | Unit | Limit | Source |", "|---|---|---|---|---|---|---|"]
+    for row in rows:
+        found = [(where, value) for name, where, value in values if name == row["name"]]
+        limit = " and ".join(part for part in (f"at least {row['min']:g}" if "min" in row else "",
+                                               f"at most {row['max']:g}" if "max" in row else "") if part)
+        limit += " (stretch)" if row.get("stretch") else ""
+        about = row.get("about", row["name"])
+        about = about[:1].upper() + about[1:]
+        if not found:
+            lines.append(f"| {about} | | | | {row.get('unit', '')} | {limit} | not measured |")
+            continue
+        typical = sorted(value for where, value in found if where.split()[0] == "tt")
+        middle = f"{typical[len(typical) // 2]:.4g}" if typical else ""
+        numbers = [value for _, value in found]
+        lines.append(f"| {about} | {min(numbers):.4g} | {middle} | {max(numbers):.4g} | {row.get('unit', '')} | "
+                     f"{limit} | {source_of(row, netlists.get(row['name'], set()))} |")
+    return "\n".join(lines)
+
+
+def read_netlists(path):
+    """The netlist column of a values.csv, by row."""
+    found = defaultdict(set)
+    with Path(path).open(newline="") as handle:
+        for row in csv.DictReader(handle):
+            if row.get("netlist"):
+                found[row["row"]].add(row["netlist"])
+    return found
+
+
+def replace_block(text, table, caption):
+    if text.count(BEGIN) != 1 or text.count(END) != 1 or text.index(BEGIN) > text.index(END):
+        raise RecordError(f"the document needs one {BEGIN} and one {END} marker in that order")
+    head, rest = text.split(BEGIN)
+    _, tail = rest.split(END)
+    return f"{head}{BEGIN}\n{caption}\n\n{table}\n{END}{tail}"
+
+
 def main():
     usage = ("usage: records.py mismatch OUTPUT.md CROSSING VALUES.csv [VALUES.csv ...]\n"
-             "       records.py crossings OUTPUT.md RUN_FOLDER")
-    if len(sys.argv) < 4 or sys.argv[1] not in ("mismatch", "crossings"):
+             "       records.py crossings OUTPUT.md RUN_FOLDER\n"
+             "       records.py characteristics DATASHEET.md VALUES.csv CAPTION")
+    if len(sys.argv) < 4 or sys.argv[1] not in ("mismatch", "crossings", "characteristics"):
         sys.exit(usage)
     output = Path(sys.argv[2])
     try:
@@ -140,6 +208,12 @@ def main():
             limits = read_limits(LIMITS, sorted({row for row, _ in groups}))
             text = (MISMATCH_HEADER.format(crossing=sys.argv[3]) + run_note(Path(__file__).parents[1])
                     + mismatch_table(groups, limits) + "\n")
+        elif sys.argv[1] == "characteristics":
+            if len(sys.argv) != 5:
+                sys.exit(usage)
+            rows = read_rows([LIMITS, CONFIGURATION])
+            table = characteristics_table(rows, read_values(sys.argv[3]), read_netlists(sys.argv[3]))
+            text = replace_block(output.read_text(), table, sys.argv[4])
         else:
             folder = Path(sys.argv[3], "spec")
             print(f"reading {folder}")

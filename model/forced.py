@@ -102,23 +102,16 @@ def schedule(plateaus):
     return [(start, start + LEVEL_S) for start in starts]
 
 
-def forced_deck(code, plateaus):
-    """Transient with the drive and the offset stepped through (amplitude, offset) plateaus."""
-    envelope = ["0 0", f"{REST_S:.4e} 0"]
-    offsets = [f"0 {plateaus[0][1]:.6f}", f"{REST_S:.4e} {plateaus[0][1]:.6f}"]
-    for (start, end), (amplitude, offset) in zip(schedule(plateaus), plateaus):
-        envelope += [f"{start + RAMP_S:.4e} {{{amplitude:.6f}/zxin}}", f"{end:.4e} {{{amplitude:.6f}/zxin}}"]
-        offsets += [f"{start + RAMP_S:.4e} {offset:.6f}", f"{end:.4e} {offset:.6f}"]
-    stop = REST_S + LEVEL_S * len(plateaus)
-    return spice.deck_head(f"forced drive at code {code}") + FIXTURE.format(code=code) + f"""
+def drive(envelope, stop, saved, written):
+    """Sine current in place of the crystal, scaled by XIN's impedance measured at the start, and
+    the transient that records it."""
+    return f"""
 .param zxin=750
-* sine current in place of the crystal, stepped in amplitude, and the OTA's offset
 venv env 0 pwl({' '.join(envelope)})
 bdrive xout drive i = v(env)*sin(6.283185307*{DRIVE_HZ}*time)
 iprobe xout drive dc 0 ac 1
 rdrive xout drive 1meg
 vmeter drive xin 0
-voffset vforce vrep pwl({' '.join(offsets)})
 
 .options method=trap gminsteps=0
 .control
@@ -128,13 +121,33 @@ ac lin 1 {DRIVE_HZ} {DRIVE_HZ}
 let zmeasured = mag(v(xin)/i(vmeter))
 alterparam zxin = $&zmeasured
 reset
-save v(xin) v(xout) i(vmeter) i(vtail) v(vdet) v(vrep)
+save {saved}
 tran {STEP_S} {stop:.4e} 0 {STEP_S}
-let detector = v(vdet) - v(vrep)
-wrdata forced.txt v(xin) v(xout) i(vmeter) i(vtail) detector
+{written}
 .endc
 .end
 """
+
+
+def levels(amps):
+    """Envelope points of the drive, a rest and then one level for each amplitude."""
+    envelope = ["0 0", f"{REST_S:.4e} 0"]
+    for index, amplitude in enumerate(amps):
+        start = REST_S + LEVEL_S * index
+        envelope += [f"{start + RAMP_S:.4e} {{{amplitude:.6f}/zxin}}", f"{start + LEVEL_S:.4e} {{{amplitude:.6f}/zxin}}"]
+    return envelope, REST_S + LEVEL_S * len(amps)
+
+
+def forced_deck(code, plateaus):
+    """Transient with the drive and the offset stepped through (amplitude, offset) plateaus."""
+    envelope, stop = levels([amplitude for amplitude, _ in plateaus])
+    offsets = [f"0 {plateaus[0][1]:.6f}", f"{REST_S:.4e} {plateaus[0][1]:.6f}"]
+    for (start, end), (_, offset) in zip(schedule(plateaus), plateaus):
+        offsets += [f"{start + RAMP_S:.4e} {offset:.6f}", f"{end:.4e} {offset:.6f}"]
+    return (spice.deck_head(f"forced drive at code {code}") + FIXTURE.format(code=code)
+            + f"voffset vforce vrep pwl({' '.join(offsets)})\n"
+            + drive(envelope, stop, "v(xin) v(xout) i(vmeter) i(vtail) v(vdet) v(vrep)",
+                    "let detector = v(vdet) - v(vrep)\nwrdata forced.txt v(xin) v(xout) i(vmeter) i(vtail) detector"))
 
 
 def measure_plateaus(folder, plateaus, share=0.4):
@@ -230,39 +243,16 @@ def detector_seconds(table, step_time, before, after, periods=4):
 
 def closed_deck(code, amps):
     """The whole IP with its loop closed, driven through amplitude levels, as the drive bench does."""
-    envelope = ["0 0", f"{REST_S:.4e} 0"]
-    for index, amplitude in enumerate(amps):
-        start = REST_S + LEVEL_S * index
-        envelope += [f"{start + RAMP_S:.4e} {{{amplitude:.6f}/zxin}}", f"{start + LEVEL_S:.4e} {{{amplitude:.6f}/zxin}}"]
-    stop = REST_S + LEVEL_S * len(amps)
+    envelope, stop = levels(amps)
     return spice.deck_head(f"closed-loop drive at code {code}") + f"""
-.param zxin=750
 vsup vdd 0 {{vdd}}
 xtrim t0 t1 t2 t3 t4 t5 t6 vdd 0 trim_drive code={code}
 xdut xin xout clk t0 t1 t2 t3 t4 t5 t6 vdd 0 vssamp graxtal_core
 vtail vssamp 0 0
 xpads xin xout 0 board
 cclk clk 0 100f
-venv env 0 pwl({' '.join(envelope)})
-bdrive xout drive i = v(env)*sin(6.283185307*{DRIVE_HZ}*time)
-iprobe xout drive dc 0 ac 1
-rdrive xout drive 1meg
-vmeter drive xin 0
-
-.options method=trap gminsteps=0
-.control
-op
-print v(xin) v(xout)
-ac lin 1 {DRIVE_HZ} {DRIVE_HZ}
-let zmeasured = mag(v(xin)/i(vmeter))
-alterparam zxin = $&zmeasured
-reset
-save v(xin) v(xout) v(env) i(vmeter) i(vtail)
-tran {STEP_S} {stop:.4e} 0 {STEP_S}
-wrdata drive.txt v(xin) v(xout) i(vmeter) i(vtail) v(env)
-.endc
-.end
-"""
+""" + drive(envelope, stop, "v(xin) v(xout) v(env) i(vmeter) i(vtail)",
+            "wrdata drive.txt v(xin) v(xout) i(vmeter) i(vtail) v(env)")
 
 
 def measure_closed(folder):

@@ -7,6 +7,8 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import bank  # noqa: E402
 from model import crystal  # noqa: E402
 
 CODES = 128
@@ -18,18 +20,11 @@ class TableError(Exception):
 
 def read_bank(path):
     """CL in farads at every code from the bank bench's wrdata table."""
-    path = Path(path)
-    if not path.exists():
-        raise TableError(f"{path} is missing")
     try:
-        data = np.loadtxt(path, skiprows=1, ndmin=2)
-    except ValueError as error:
-        raise TableError(f"{path} is not a table of numbers: {error}") from None
-    if data.shape != (CODES, 3) or not np.array_equal(data[:, 0], np.arange(CODES)):
-        raise TableError(f"{path} does not hold CL for the codes 0 to {CODES - 1}")
-    if not np.all(np.isfinite(data)) or np.any(data[:, 1] <= 0):
-        raise TableError(f"{path} holds a non-finite value or a CL that is not positive")
-    return 1e-12 * data[:, 1]
+        load_pf, _ = bank.read_table(path)
+    except bank.BankError as error:
+        raise TableError(str(error)) from None
+    return 1e-12 * load_pf
 
 
 def trim_figures(frequency):

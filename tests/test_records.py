@@ -80,3 +80,33 @@ def test_limits_come_from_the_limits_file(tmp_path):
         records.read_limits(tmp_path / "garbled.toml", ["amplitude_mismatch"])
     locked = records.read_limits(records.LIMITS, ["amplitude_mismatch", "duty_mismatch"])
     assert locked == {"amplitude_mismatch": (0.3, 0.6), "duty_mismatch": (45.0, 55.0)}
+
+
+def test_characteristics_of_known_values(tmp_path):
+    rows = [{"name": "amplitude", "min": 0.3, "max": 0.6, "unit": "V", "about": "steady XIN amplitude (transistors)"},
+            {"name": "loop_pm", "min": 50, "unit": "deg", "about": "amplitude loop phase margin (model, detector)"},
+            {"name": "startup", "max": 2, "unit": "ms", "stretch": True, "about": "start-up (model)"}]
+    values = [("amplitude", "ss_cold code=0", 0.44), ("amplitude", "tt code=0", 0.46), ("amplitude", "tt code=127", 0.45),
+              ("amplitude", "ff_hot code=127", 0.48), ("loop_pm", "ss_hot", 99.0), ("loop_pm", "tt", 94.5)]
+    table = records.characteristics_table(rows, values, {"amplitude": {"extracted"}})
+    lines = table.splitlines()
+    assert lines[2] == "| Steady XIN amplitude (transistors) | 0.44 | 0.46 | 0.48 | V | at least 0.3 and at most 0.6 | transistors, extracted |"
+    assert lines[3] == "| Amplitude loop phase margin (model, detector) | 94.5 | 94.5 | 99 | deg | at least 50 | model |"
+    assert lines[4] == "| Start-up (model) | | | | ms | at most 2 (stretch) | not measured |"
+
+
+def test_characteristics_block_is_replaced_once(tmp_path):
+    text = "intro\n<!-- characteristics -->\nold\n<!-- end characteristics -->\nrest\n"
+    assert records.replace_block(text, "| a |", "Caption.") == (
+        "intro\n<!-- characteristics -->\nCaption.\n\n| a |\n<!-- end characteristics -->\nrest\n")
+    with pytest.raises(records.RecordError):
+        records.replace_block("no markers\n", "| a |", "Caption.")
+    with pytest.raises(records.RecordError):
+        records.replace_block("<!-- end characteristics -->\n<!-- characteristics -->\n", "| a |", "Caption.")
+
+
+def test_characteristics_refuse_a_garbled_value(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\namplitude,tt,abc,V,extracted\n")
+    with pytest.raises(records.RecordError):
+        records.read_values(path)
