@@ -8,7 +8,7 @@ comma := ,
 space := $(empty) $(empty)
 GMID := $(foreach corner,$(CORNERS),sizing/nfet_01v8_$(corner).csv sizing/pfet_01v8_$(corner).csv)
 
-.PHONY: all sim test unit signoff gmid clean mismatch crossings tables noise
+.PHONY: all sim test unit signoff gmid clean mismatch crossings tables noise datasheet
 
 all: sim
 
@@ -42,6 +42,18 @@ crossings: extracted
 
 unit:
 	$(PYTHON) -m pytest -q tests
+
+# Estimate the phase noise from .noise at the steady operating point of every corner
+noise: extracted
+	$(PYTHON) model/noise.py $(CORNERS)
+
+# Write the datasheet's curves and characteristics from a signoff run of signoff/graxtal.toml
+DATASHEET_RUN ?= build/signoff/graxtal
+DATASHEET_CAPTION ?= Figures of the run in $(DATASHEET_RUN).
+datasheet:
+	$(PYTHON) model/plots.py $(DATASHEET_RUN)/spec doc "$(DATASHEET_CAPTION)"
+	$(PYTHON) benches/plot_top.py $(DATASHEET_RUN)/spec/top doc/top_tt.png
+	$(PYTHON) benches/records.py characteristics doc/datasheet.md $(DATASHEET_RUN)/spec/values.csv "$(DATASHEET_CAPTION)"
 
 # Regenerate the logic bench's frequency tables from the bank bench at every corner
 tables: extracted

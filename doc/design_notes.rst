@@ -147,3 +147,8 @@ Operating point of the whole IP
 
 With the larger buffer pair, ngspice's dynamic gmin stepping found an operating point at ss_cold with XIN near -1.3 kV and XOUT at VDD, in the duty and bank benches alike. The res_xhigh_po model's voltage coefficient cuts the bias resistor off at such voltages, so the solution is consistent for the simulator and absurd for the circuit. The transient and AC benches of the whole IP now find their operating point by source stepping (gminsteps=0), which ramps the supplies as the circuit does. In the bank bench, source stepping left the off plates, which rest on currents near a picoampere at -40 C, at levels that changed from code to code, and the step from code 119 to 120 read 1.77 ppm against 1.59 ppm. Source stepping with abstol at 1e-15 A, or with gmin at 1e-15 S, made it worse (2.22 and 2.27 ppm, the latter with six wrong-sign steps), and gmin at 1e-18 S overflowed. The bank bench therefore uses five steps of spice3 gmin stepping, which gave 1.594 ppm at ss_cold, within 0.002 ppm of the figure before the buffer changed.
 
+
+Specified load of the crystal
+-----------------------------
+
+The plan took a crystal specified at 7 pF and made its frequency there, 25.0171 MHz, the trim target f_nom. The unit-array banks put the mid code at 6.2 pF at tt, and at ff_hot (cap low) the highest code reaches only 6.83 pF. There the nominal crystal runs 6.3 ppm above a 7 pF f_nom at code 127, so a crystal 20 ppm fast would have been left 26 ppm high, against the specification's 2 ppm. The crystal is now specified at 6 pF, a standard load, and f_nom is its frequency there, 25.018163 MHz for the bench crystal. The bank sweep then puts f_nom near code 56 at tt, and the nominal crystal spans +44 to +102 ppm at code 0 and -35 to -91 ppm at code 127 over the corners, which leaves at least 15 ppm beyond a crystal 20 ppm off in either direction.

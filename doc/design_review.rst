@@ -34,17 +34,17 @@ Review of the plan
      - XIN's mean follows the tail current within microseconds, and a slow replica mean turned that into positive feedback near 40 to 60 kHz, so the envelope could squeg.
      - Serious
      - The detector is AC coupled with a 3 MHz high-pass, so the mean's movement reaches the follower only as f/fc. amplitude_hold bounds the cycle amplitude's spread over the last 20 us.
-     - top bench at tt (amplitude_hold); loop_pm (model, pending)
+     - top bench at tt (amplitude_hold); loop_pm (model)
    * - R5
      - A slow crossover above a 470 Hz plant pole leaves a loop gain of 11 to 21, which costs 6 to 13 % of amplitude over corners and codes.
      - Serious
      - The loop is proportional with a transconductance of about 2 to 3 mS, its static error is carried in the amplitude budget, and every other pole lies above 100 kHz.
-     - amplitude rows at every corner; loop_pm (model, pending)
+     - amplitude rows at every corner; loop_pm (model)
    * - R6
      - The residual row tried only round crystal offsets, which a plain successive approximation passes although it can err by 2.0 ppm.
      - Serious
      - Crystals come from each corner's frequency table, and the search ends with a nearer-of-two-neighbours step.
-     - residual and logic_bench (pending)
+     - residual and logic_bench
    * - R7
      - The CI budget was undercounted, and a 3-minute drive run bought too little simulated time.
      - Serious
@@ -53,8 +53,8 @@ Review of the plan
    * - R8
      - A trim step moves the switched plates' charge onto the pins, up to 0.24 V on XIN for the MSB, which the detector reads as amplitude.
      - Minor
-     - The search clamps neighbour codes to 0 and 127 and waits 4096 clock cycles after each code change.
-     - logic_bench (pending)
+     - The search clamps neighbour codes to 0 and 127 and waits 8192 reference cycles (164 us at 50 MHz) after each code change.
+     - logic_bench
 
 Second review of the plan
 -------------------------
@@ -72,7 +72,7 @@ Second review of the plan
      - With a loop gain of 50 and dM/dI up to 0.9 kOhm, the replica's ten-period mean leaves a wrong-sign path whose gain reaches about 3 near 100 kHz, so the envelope squegs.
      - Serious
      - The replica no longer reads XIN's mean. The detector is AC coupled, which passes the mean's movement only as f/fc with fc near 3 MHz, and the loop's transconductance is about 2 to 3 mS, so the path's gain stays below 0.1 up to 100 kHz.
-     - amplitude_hold at every corner; loop_pm (model, pending)
+     - amplitude_hold at every corner; loop_pm (model)
    * - S2
      - At ss_cold with no signal, XIN rests near 1.0 V, the PMOS followers have no headroom, and an adverse OTA offset starves the amplifier to a start ratio near 2.
      - Serious
@@ -82,7 +82,7 @@ Second review of the plan
      - The loop is fastest at code 0, where a crossover near 120 kHz leaves about 33 degrees of margin, but neither loop_pm nor amplitude_hold ran there.
      - Serious
      - A code 0 run of the top bench has its own row, amplitude_hold_code0, and loop_pm is to be the worst margin over codes 0, 64 and 127.
-     - amplitude_hold_code0 at every corner; loop_pm (model, pending)
+     - amplitude_hold_code0 at every corner; loop_pm (model)
    * - S4
      - A fast supply step, or a 100 us ramp, starts a beta multiplier whose start-up branch is broken, through the mirror's gate lag or the ramp's displacement current.
      - Serious
@@ -122,7 +122,7 @@ The AC-coupled detector and the current-output OTA were reviewed against the spe
      - The detector's gain is about 0.70 rather than 0.85, because of the follower's body factor, delta's slope and the coupling loss, so offsets count 1.43 times.
      - Minor
      - R_set is set from the drive bench, and the model takes the detector's gain from its bench.
-     - amplitude rows; model_agreement (pending)
+     - amplitude rows; model_agreement
    * - C5
      - The loop's transconductance is 2.3 to 2.5 mS, so the static error over the tail's range is about 40 mV, which leaves 10 mV of margin around a 0.42 V target.
      - Minor
@@ -196,23 +196,23 @@ The landed circuit was read and run outside CI in signoff's compatibility mode, 
    * - L9
      - Once xo_ota is drawn, the model simulates the extracted OTA, so an input swap planted in the schematic alone leaves the loop unchanged.
      - Serious
-     - Pending. The swap is to be planted in both spice/xo_ota.spice and layout/draw_core.py, with a rebuild.
-     - loop_pm (pending)
+     - The planted fault ota_inputs_swapped exchanges the OTA's inputs in both spice/xo_ota.spice and layout/draw_core.py and rebuilds the extracted cells with make extracted, so LVS still matches and the extracted loop has the wrong sign. The loop bench turns a wrong-sign loop into a margin of zero or less, not a crash.
+     - loop_pm at every corner; the fault ota_inputs_swapped
    * - L10
      - A search that keeps a low bit it should clear is hidden by the final nearer-of-two-neighbours step for most crystals.
      - Serious
-     - Pending. The logic bench is to compare every trial code with a reference search, over crystals that make every bit both kept and cleared.
-     - logic_bench (pending)
+     - The logic bench compares every trial code of the RTL with a reference search fed the RTL's own counts, checks every count against the ideal within one, and chooses crystals at each corner until every bit is both kept and cleared. The planted fault trim_keep keeps bit 3, whose slip the neighbour step cannot hide.
+     - logic_bench and logic_checks; the fault trim_keep
    * - L11
      - A model simulated at every corner and rerun for each fault aimed at it would put CI near 30 minutes.
      - Serious
-     - Pending. loop_pm is to come from a short bench of its own, and the sweep, agreement and searches from a second one that no fault reruns.
-     - CI time (pending)
+     - loop_pm comes from the short command bench loop, which runs three forced plateaus and a small-signal response at codes 0, 64 and 127, and is the only bench that a model fault reruns. The bank sweep, the agreement, the start-up and a few searches sit in the bench model, which no fault reruns. The full crystal list runs once in the logic bench. The configurations run side by side, and the README's run caption gives the time of CI.
+     - CI time in the README's run caption
    * - L12
      - A 50 MHz reference cannot sample a 25 MHz CLK, and a 1 ps Verilator timescale gives steps of about 25 ppm.
      - Minor
-     - Pending. Crystal cycles are to be counted in their own domain, with clocks from phase accumulators.
-     - logic_bench (pending)
+     - Crystal cycles are counted in their own domain, and only a request level and the window level cross, each through two flops. The Verilator bench generates both clocks from integer edge times at 2^-24 as, so every period is exact to far better than 0.01 ppm, and it checks every count against the ideal within one.
+     - logic_bench and logic_checks
 
 Review of the changed banks, clock buffer and bias
 --------------------------------------------------
@@ -261,8 +261,8 @@ The unit-array banks, the AC-coupled clock buffer and the bias that passes curre
    * - R7
      - Turning bit 6 on pulls 2.7 pF of plate from about 1.5 V to 0, which steps XIN by about 0.3 V at ff_hot for about 1 us, and the clock can gain or lose a cycle.
      - Minor
-     - Pending. The trim search is to wait about 10 us after each code change before it counts.
-     - logic_bench (pending)
+     - The trim search waits 8192 reference cycles (164 us at 50 MHz) after every code change before it counts, beyond the 60 us in which a jump from code 64 to 127 settled in whole-circuit runs. The logic bench disturbs the crystal clock for 60 us after every code change (1000 ppm off and one dropped edge), and waits of 1000 to 2900 reference cycles failed it in trial builds.
+     - logic_bench
    * - R8
      - The switch's on-resistance and the off residue at every corner. omega R_on C is 0.0094 for the C1 unit, the off residue 0.76 to 1.35 fF a unit, and unit MIM mismatch of 0.63 % adds 7 % of an LSB at the top carry.
      - Holds
@@ -271,8 +271,8 @@ The unit-array banks, the AC-coupled clock buffer and the bias that passes curre
    * - R9
      - The cap corners move the unit MIM by about 17 % and the fixed MIM by about 11 %, which shifts the whole tuning curve by +30 and -26 ppm. At cap low the lowest reachable frequency lies 26 ppm below the typical mid-code frequency, 6 ppm beyond a crystal 20 ppm fast. The ESR at code 127 is 61 to 67 Ohm.
      - Minor
-     - Pending. The model's residual row covers crystals 20 ppm off at every corner, and the drive and negres benches take the ESR from each corner's measured CL.
-     - residual (pending), negres, amplitude
+     - The crystal is specified at 6 pF, not 7 pF, which puts f_nom near code 56 at tt and leaves at least 15 ppm beyond a crystal 20 ppm off at every corner (doc/design_notes.rst). The drive and negres benches take the ESR from each corner's measured CL.
+     - residual at every corner; logic_bench; negres, amplitude
    * - R10
      - The bias sinks' compliance at 1.62 V and -40 C, where PDET, POTA and PLIM sit at 0.29 to 0.32 V against about 0.1 V needed.
      - Holds

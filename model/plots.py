@@ -1,0 +1,92 @@
+#!/usr/bin/env python3
+# Datasheet curves from a run of the model and drive benches
+
+import csv
+import sys
+from pathlib import Path
+
+import matplotlib
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from model import crystal, tables  # noqa: E402
+
+CORNERS = {"tt": "tt, 1.8 V, 27 C", "ss_cold": "ss, 1.62 V, -40 C", "ss_hot": "ss, 1.62 V, 85 C",
+           "ff_hot": "ff, 1.98 V, 85 C"}
+TEMPERATURES = {"tt": 27, "ss_cold": -40, "ss_hot": 85, "ff_hot": 85}
+
+
+def trim_curve(spec, output, run):
+    figure, axis = plt.subplots(figsize=(6, 3.2), dpi=100)
+    nominal = crystal.nominal_hz()
+    for corner, label in CORNERS.items():
+        load = tables.read_bank(spec / "model" / corner / "bank.txt")
+        axis.plot(np.arange(tables.CODES), 1e6 * (crystal.loaded_hz(load) / nominal - 1), label=label, linewidth=1.2)
+    axis.axhspan(-20, 20, color="0.85", label="crystal tolerance, +/-20 ppm")
+    axis.set_xlabel("TRIM code")
+    axis.set_ylabel("nominal crystal, ppm from f_nom")
+    axis.set_title(f"Frequency against code (model from the bank sweep, {run})", fontsize=9)
+    axis.legend(fontsize=7)
+    axis.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(output)
+    print(f"wrote {output}")
+
+
+def amplitude_corners(values, output, run):
+    rows = [row for row in csv.DictReader(open(values)) if row["row"] == "amplitude"]
+    if not rows:
+        sys.exit(f"plots.py: {values} holds no amplitude row")
+    figure, axis = plt.subplots(figsize=(6, 3.2), dpi=100)
+    for code, marker in (("0", "o"), ("127", "s")):
+        points = [(TEMPERATURES[row["where"].split()[0]], float(row["value"]), row["where"].split()[0])
+                  for row in rows if row["where"].endswith(f"code={code}")]
+        if not points:
+            sys.exit(f"plots.py: {values} holds no amplitude at code {code}")
+        axis.scatter([p[0] for p in points], [p[1] for p in points], marker=marker, label=f"code {code}")
+        for temperature, amp, corner in points:
+            axis.annotate(corner, (temperature, amp), fontsize=7, xytext=(4, 2), textcoords="offset points")
+    axis.axhline(0.3, color="0.5", linestyle="--", linewidth=1)
+    axis.axhline(0.6, color="0.5", linestyle="--", linewidth=1)
+    axis.set_ylim(0.25, 0.65)
+    axis.set_xlabel("temperature (C)")
+    axis.set_ylabel("XIN amplitude (V peak)")
+    axis.set_title(f"Steady amplitude over corners (drive bench, extracted core, {run})", fontsize=9)
+    axis.legend(fontsize=7)
+    axis.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(output)
+    print(f"wrote {output}")
+
+
+def startup(spec, output, run):
+    figure, axis = plt.subplots(figsize=(6, 3.2), dpi=100)
+    for corner, label in CORNERS.items():
+        data = np.loadtxt(spec / "model" / corner / "startup.txt", ndmin=2)
+        axis.semilogy(1e3 * data[:, 0], data[:, 1], label=label, linewidth=1.2)
+    axis.set_xlabel("time (ms)")
+    axis.set_ylabel("XIN amplitude (V peak)")
+    axis.set_title(f"Start-up envelope from 1 uV to 90 % (model, code 127, {run})", fontsize=9)
+    axis.legend(fontsize=7)
+    axis.grid(alpha=0.3, which="both")
+    figure.tight_layout()
+    figure.savefig(output)
+    print(f"wrote {output}")
+
+
+def main():
+    if len(sys.argv) != 4:
+        sys.exit("usage: plots.py SPEC_FOLDER OUTPUT_FOLDER RUN_NAME (SPEC_FOLDER holds BENCH/CORNER runs and values.csv)")
+    spec, output, run = Path(sys.argv[1]), Path(sys.argv[2]), sys.argv[3]
+    try:
+        trim_curve(spec, output / "trim_curve.png", run)
+        amplitude_corners(spec / "values.csv", output / "amplitude_corners.png", run)
+        startup(spec, output / "startup.png", run)
+    except (OSError, ValueError, tables.TableError) as error:
+        sys.exit(f"plots.py: {error}")
+
+
+if __name__ == "__main__":
+    main()
