@@ -152,3 +152,13 @@ Specified load of the crystal
 -----------------------------
 
 The plan took a crystal specified at 7 pF and made its frequency there, 25.0171 MHz, the trim target f_nom. The unit-array banks put the mid code at 6.2 pF at tt, and at ff_hot (cap low) the highest code reaches only 6.83 pF. There the nominal crystal runs 6.3 ppm above a 7 pF f_nom at code 127, so a crystal 20 ppm fast would have been left 26 ppm high, against the specification's 2 ppm. The crystal is now specified at 6 pF, a standard load, and f_nom is its frequency there, 25.018163 MHz for the bench crystal. The bank sweep then puts f_nom near code 56 at tt, and the nominal crystal spans +44 to +102 ppm at code 0 and -35 to -91 ppm at code 127 over the corners, which leaves at least 15 ppm beyond a crystal 20 ppm off in either direction.
+
+False operating points in the model's sweep
+-------------------------------------------
+
+The model's first sweep of the OTA's input offset was a DC sweep of the whole IP. At ss_cold it jumped at some offsets to a solution with XIN at 0.64 V and XOUT at VDD and a tail of 5.8 uA, in which the res_xhigh_po model's voltage coefficient had cut the bias resistor off, and ngspice reached it through its transient fallback after source stepping failed. The model then found a steady point at 0.15 V. The sweep is now a 2 ms ramp of the offset from one operating point, so the circuit follows its own solution, and every deck of the model refuses an operating point in which XIN and XOUT differ at DC, or a record whose means differ by more than the bias resistor's rectification explains.
+
+Silent resistors in .noise
+--------------------------
+
+The body of res_xhigh_po is a behavioural resistor in the kit, which ngspice leaves silent in .noise, so a one-resistor deck read 0.0004 to 0.004 of 4kTR. res_high_po reads 1.0000. The phase-noise estimate puts the missing thermal noise back with a companion across every res_xhigh_po instance (a resistor beside a VCCS of the opposite conductance), which leaves the operating point and every response unchanged. The buffer's sense resistor is then its largest single contributor at tt.

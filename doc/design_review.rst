@@ -288,3 +288,128 @@ The unit-array banks, the AC-coupled clock buffer and the bias that passes curre
      - Holds
      - None.
      - amplitude_mismatch; doc/mismatch.md
+
+Review of the trim target, the trim search and the loop model
+-------------------------------------------------------------
+
+The crystal's new specified load, the trim search logic and the model's loop bench were reviewed against the specification in the same way, with Python runs of the trim tables and of the loop from the plan's own figures and a Verilator run of a minimal search.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - A crystal 20 ppm fast at ff_hot ends at code 127 with 15.2 ppm to spare, and one 20 ppm slow at ss_hot at code 0 with 24 ppm. Twenty thousand random crystals per corner with random count rounding gave at most 0.76 ppm.
+     - Holds
+     - None.
+     - residual at every corner
+   * - V2
+     - The load window common to every corner is 5.16 to 6.83 pF, so crystals specified at 8 to 12 pF can't be used, and the board must hold its 2 pF a pin to about 0.9 pF.
+     - Note
+     - The datasheet asks for a crystal specified at 6 pF and gives the pin capacitance that the trim range allows.
+     - doc/datasheet.md
+   * - V3
+     - The range below the mid code is 53.9 ppm at ss_hot, 3.9 ppm above the specification's 50 ppm.
+     - Note
+     - None in the circuit. The project's bank_down row holds 52 ppm at every corner.
+     - trim_down, bank_down
+   * - V4
+     - The bound of the nearer-of-two step is half a step (0.80 ppm) plus one count and the target's rounding, 0.98 ppm in all. With no wait at all, 60 us of a 1000 ppm error inside the 168 ms window adds 0.36 ppm.
+     - Holds
+     - None.
+     - residual, logic_bench
+   * - V5
+     - Both window edges pass the same synchroniser, so a count is the floor or the ceiling of the ideal, and metastable edges give at most one more.
+     - Holds
+     - None.
+     - logic_bench (every count within one of ideal)
+   * - V6
+     - At 50 MHz every count lies below 2^23, so bits 23 to 25 of count and target never toggle in the bench.
+     - Minor
+     - Not covered. The datasheet specifies a 50 MHz reference, and the count saturates instead of wrapping.
+     - none
+   * - V7
+     - No crystal gave a count exactly on target at code 64, so a search that compared with < instead of <= would pass.
+     - Minor
+     - The bench adds a crystal whose ideal count at code 64 is exactly the target at every corner.
+     - logic_bench
+   * - V8
+     - A wrong keep or clear on any bit changes the next trial code at once, and the per-count check catches a window one cycle long or short and a wait under 60 us.
+     - Holds
+     - None.
+     - logic_bench, the fault trim_keep
+   * - V9
+     - A part whose count lies 17 counts (2.03 ppm) from target was accepted, and with one count of measurement and the target's rounding it can be 2.21 ppm off.
+     - Minor
+     - The procedure rejects a part whose final count lies more than 15 counts from target at any code.
+     - doc/datasheet.md
+   * - V10
+     - A start that rises in the last busy cycle is ignored.
+     - Minor
+     - None in the logic. The datasheet says that start is taken only while busy is low, and that done falls when a search starts.
+     - doc/datasheet.md
+   * - V11
+     - target was read live, so a change during a search mixed two targets.
+     - Minor
+     - The search registers target when it starts.
+     - logic_bench, logic_reset
+   * - V12
+     - A stopped crystal clock leaves busy high for ever.
+     - Minor
+     - None in the logic. The datasheet gives the tester a time-out of 2 s and asks for start at least 2 ms after the clock starts. A window opens only on a request, so runt edges before it can't open one.
+     - doc/datasheet.md
+   * - V13
+     - Below 3.1 MHz the 26-bit count wrapped and a very slow clock read as fast.
+     - Note
+     - The count saturates.
+     - none
+   * - V14
+     - Reset during a search, start held through reset, the first trial at 64, the clamp at 127 and crystals beyond either end.
+     - Holds
+     - None.
+     - logic_bench, logic_reset
+   * - V15
+     - A 64-bit time in ticks of 2^-24 as wraps after 1.1 us.
+     - Holds
+     - None. The bench keeps its edge times in 128-bit integers and never hands them to Verilator.
+     - logic_bench
+   * - V16
+     - The margin was read at the first crossing only. With a 4.9 dB peak of the OTA's response near 100 kHz, a loop from the plan's own figures crosses 1 at 37, 52 and 109 kHz with margins of 121, 118 and 39 degrees, and the first-crossing rule passed it.
+     - Serious
+     - loop_pm is the smallest margin over every crossing. The loop bench also prints the gain margin and the height of the OTA's peak.
+     - loop_pm at every corner; tests/test_amplitude.py
+   * - V17
+     - The detector's lag was taken on its attack, which for an exponential follower is several times faster than its decay.
+     - Minor
+     - The plateaus now step the amplitude up and down, and the loop takes the slower of the two.
+     - loop_pm
+   * - V18
+     - The detector's reading of the tail current at a fixed amplitude acts through the XIN mean, and a pole of 3 to 30 kHz on it would lower the margin by up to 40 degrees.
+     - Note
+     - That term now takes the lag of the XIN mean after the tail step of the plateaus.
+     - loop_pm
+   * - V19
+     - Three plateaus fit the describing function exactly, so an unsettled plateau could not show, and the model bench used another fit.
+     - Note
+     - Both benches take the same four plateaus and fit, and every plateau whose negative resistance moves by more than 10 % between the halves of its window is refused.
+     - loop_pm, model_agreement
+   * - V20
+     - Codes other than 0, 64 and 127. CL, ESR and the tail that they need are monotonic in code.
+     - Holds
+     - None.
+     - loop_pm
+   * - V21
+     - A loop whose gain never reaches 1 got a margin of 180 degrees, and one with no steady point could stop the bench.
+     - Minor
+     - A loop whose gain never reaches 1 gets no margin, and the loop bench takes the gain between the plateaus when the loop has no steady point.
+     - tests/test_amplitude.py; the fault ota_inputs_swapped
+   * - V22
+     - CI's time from the plan's figures is about 21 minutes on 8 cores.
+     - Note
+     - None.
+     - CI time in the README's run caption

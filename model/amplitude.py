@@ -116,31 +116,65 @@ def envelope_plant(hertz, law, amp, tail):
     return scale * law.slope_tail(amp, tail) / (2j * np.pi * np.asarray(hertz) - pole)
 
 
-def loop_gain(hertz, law, detector, amp, tail, ota_response, detector_seconds):
-    """Return ratio around the loop cut at the OTA's input, positive for negative feedback."""
-    through_envelope = detector.gain_amp * envelope_plant(hertz, law, amp, tail) / (
-        1 + 2j * np.pi * np.asarray(hertz) * detector_seconds)
-    return -np.asarray(ota_response) * (through_envelope + detector.gain_tail)
+def loop_gain(hertz, law, detector, amp, tail, ota_response, detector_seconds, mean_seconds):
+    """Return ratio around the loop cut at the OTA's input, positive for negative feedback. The
+    detector's reading of the tail current at a fixed amplitude acts through the XIN mean, so it
+    takes the mean's lag."""
+    s = 2j * np.pi * np.asarray(hertz)
+    through_envelope = detector.gain_amp * envelope_plant(hertz, law, amp, tail) / (1 + s * detector_seconds)
+    through_mean = detector.gain_tail / (1 + s * mean_seconds)
+    return -np.asarray(ota_response) * (through_envelope + through_mean)
 
 
-def phase_margin(hertz, gain):
-    """Phase margin and crossover of a sampled loop gain; a loop whose gain is negative at the lowest
-    frequency is positive feedback and gets a margin of zero or less."""
-    hertz, gain = np.asarray(hertz), np.asarray(gain)
-    if len(hertz) < 2 or np.any(np.diff(hertz) <= 0) or not np.all(np.isfinite(gain)):
-        raise ModelError("the loop gain must be finite on a rising frequency grid")
+def unwrapped_phase(gain):
+    """Phase in radians from the lowest frequency up; a gain that is negative there starts at -pi,
+    so positive feedback reads as no margin."""
     phase = np.unwrap(np.angle(gain))
     if gain[0].real < 0 and phase[0] > 0:
         phase -= 2 * np.pi
-    magnitude = np.abs(gain)
-    below = np.nonzero((magnitude[:-1] >= 1) & (magnitude[1:] < 1))[0]
-    if len(below) == 0:
-        return (180.0 if gain[0].real > 0 and magnitude[0] < 1 else 0.0), math.nan
-    index = below[0]
-    share = np.log(magnitude[index]) / (np.log(magnitude[index]) - np.log(magnitude[index + 1]))
-    crossover = float(np.exp(np.log(hertz[index]) + share * (np.log(hertz[index + 1]) - np.log(hertz[index]))))
-    angle = phase[index] + share * (phase[index + 1] - phase[index])
-    return float(180 + np.degrees(angle)), crossover
+    return phase
+
+
+def check_grid(hertz, gain):
+    hertz, gain = np.asarray(hertz), np.asarray(gain)
+    if len(hertz) < 2 or np.any(np.diff(hertz) <= 0) or not np.all(np.isfinite(gain)):
+        raise ModelError("the loop gain must be finite on a rising frequency grid")
+    return hertz, gain
+
+
+def phase_margin(hertz, gain):
+    """Smallest phase margin over every frequency where |L| crosses 1, and that crossover.
+    A loop whose gain never reaches 1 does not regulate, and one whose gain is negative at the
+    lowest frequency is positive feedback, so both get a margin of zero or less."""
+    hertz, gain = check_grid(hertz, gain)
+    phase = unwrapped_phase(gain)
+    magnitude = np.log(np.abs(gain))
+    crossings = np.nonzero(np.sign(magnitude[:-1]) != np.sign(magnitude[1:]))[0]
+    if len(crossings) == 0:
+        return 0.0, math.nan
+    margins = []
+    for index in crossings:
+        share = magnitude[index] / (magnitude[index] - magnitude[index + 1])
+        crossover = float(np.exp(np.log(hertz[index]) + share * (np.log(hertz[index + 1]) - np.log(hertz[index]))))
+        angle = phase[index] + share * (phase[index + 1] - phase[index])
+        margins.append((float(180 + np.degrees(angle)), crossover))
+    return min(margins)
+
+
+def gain_margin_db(hertz, gain):
+    """How far |L| lies below 1 wherever the phase passes -180 degrees (or another odd multiple),
+    the least of them; infinite if the phase never gets there within the grid."""
+    hertz, gain = check_grid(hertz, gain)
+    phase = np.degrees(unwrapped_phase(gain))
+    level = np.log(np.abs(gain))
+    turns = np.floor((phase + 180) / 360)
+    margins = []
+    for index in np.nonzero(turns[:-1] != turns[1:])[0]:
+        boundary = 360 * max(turns[index], turns[index + 1]) - 180
+        share = (phase[index] - boundary) / (phase[index] - phase[index + 1])
+        crossing = level[index] + share * (level[index + 1] - level[index])
+        margins.append(float(-20 * crossing / np.log(10)))
+    return min(margins) if margins else math.inf
 
 
 def startup_seconds(rate_of, start=1e-6, goal=0.4, step=1e-6, limit=20e-3, trace=None):

@@ -8,8 +8,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from model import amplitude, crystal, forced, spice, tables, trim  # noqa: E402
-from model.loop import HIGH_AMP, HIGH_TAIL, LOW_AMP, LOW_TAIL  # noqa: E402
+from model import amplitude, crystal, forced, loop, spice, tables, trim  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 CODE = 127
@@ -30,32 +29,19 @@ def frequency_table(folder):
 
 
 def describing_function(folder):
-    """Negative resistance, detector and OTA at code 127 from four forced plateaus and two small-signal points."""
-    forced.run("sweep", forced.sweep_deck(CODE), folder, ["sweep.txt"])
-    offsets, tails = forced.read_sweep(folder)
-    low, high = (forced.offset_for(offsets, tails, current) for current in (LOW_TAIL, HIGH_TAIL))
-    plateaus = [(LOW_AMP, low), (LOW_AMP, high), (HIGH_AMP, high), (HIGH_AMP, low)]
-    forced.run("forced", forced.forced_deck(CODE, plateaus), folder, ["forced.txt"])
-    table, points = forced.measure_plateaus(folder, plateaus)
-    for point in points:
-        print(f"amplitude {point['amp']:.4f} V, tail {point['tail'] * 1e6:.1f} uA, -Re(Z)/ESR "
-              f"{point['rneg'] / point['esr']:.3f}, VDET - VREP {point['detector'] * 1e3:.2f} mV", flush=True)
-    law = amplitude.PowerLaw([p["amp"] for p in points], [p["tail"] for p in points],
-                             [p["rneg"] / p["esr"] for p in points])
+    """The loop bench's characterisation at code 127, and the small-signal g at full and high tail."""
+    parts = loop.characterise(CODE, folder)
+    law = parts["law"]
     print(f"g = {law.ratio0:.3f} at {law.amp0:.4f} V and {law.tail0 * 1e6:.1f} uA, alpha {law.alpha:.3f}, "
-          f"beta {law.beta:.3f}, gamma {law.gamma:.3f}, "
-          f"largest log error {law.residual:.3f}")
-
-    # Small-signal start ratio at full and at the high tail current
+          f"beta {law.beta:.3f}, gamma {law.gamma:.3f}")
     small = []
-    for offset in (offsets[np.argmax(tails)], high):
+    full = parts["offsets"][np.argmax(parts["tails"])]
+    for offset in (full, forced.offset_for(parts["offsets"], parts["tails"], loop.HIGH_TAIL)):
         log = forced.run("small", forced.small_signal_deck(CODE, offset), folder)
         load = 1e-12 * spice.printed(log, "cl_pf")
         small.append((spice.printed(log, "i(vtail)"), spice.printed(log, "rneg_ohm") / crystal.esr(load)))
-    seconds = forced.detector_seconds(table, forced.schedule(plateaus)[2][0], points[1]["detector"],
-                                      points[2]["detector"])
-    return {"law": law, "detector": amplitude.Detector(points), "ota": amplitude.Ota(offsets, tails),
-            "offsets": offsets, "tails": tails, "points": points, "small": small, "detector_seconds": seconds}
+    parts["small"] = small
+    return parts
 
 
 def small_signal_law(small):
@@ -109,11 +95,7 @@ def main():
         figures["transistor_amp_v"] = point["amp"]
 
         # Loop crossover, drive level and start
-        offset = forced.offset_for(parts["offsets"], parts["tails"], tail)
-        forced.run("response", forced.response_deck(CODE, offset), folder, ["response.txt"])
-        hertz, response = forced.read_response(folder)
-        gain = amplitude.loop_gain(hertz, parts["law"], parts["detector"], amp, tail, response,
-                                   parts["detector_seconds"])
+        hertz, gain, _ = loop.loop_at(CODE, parts, amp, tail, folder)
         margin, crossover = amplitude.phase_margin(hertz, gain)
         print(f"loop at code {CODE}: gain {gain[0].real:.2f}, margin {margin:.1f} deg")
         pins = np.array([p["pins"] / p["amp"] for p in parts["points"]]).mean() * amp

@@ -15,6 +15,7 @@ REST_S = 6e-6
 LEVEL_S = 12e-6
 STEP_S = 0.8e-9
 RAMP_S = 0.2e-6
+DRIFT_LIMIT = 0.1
 
 FIXTURE = """
 * supply and trim
@@ -165,12 +166,22 @@ def measure_plateaus(folder, plateaus, share=0.4):
         time = table["time"][inside]
         value = measure.impedance(time, table["xin"][inside] - table["xout"][inside], table["current"][inside], hertz)
         load = measure.load_capacitance(value.imag, hertz)
+
+        # Refuse a plateau whose negative resistance still drifts between the halves of the window
+        half = np.floor(periods / 2) / hertz
+        halves = [(time >= end - 2 * half) & (time < end - half), (time >= end - half)]
+        parts = [-measure.impedance(time[part], (table["xin"][inside] - table["xout"][inside])[part],
+                                    table["current"][inside][part], hertz).real for part in halves]
+        drift = abs(parts[1] - parts[0]) / abs(value.real)
+        if drift > DRIFT_LIMIT:
+            raise spice.SimulationError(f"the plateau ending at {end:.3g} s has not settled: -Re(Z) moved "
+                                        f"{100 * drift:.1f} % between the halves of its window")
         found.append({"amp": float(np.ptp(table["xin"][inside]) / 2), "rneg": float(-value.real),
                       "esr": float(measure.esr(load)), "cl": float(load), "offset": offset,
                       "tail": measure.mean_over(time, table["tail"][inside]),
                       "mean": measure.mean_over(time, table["xin"][inside]),
                       "detector": measure.mean_over(time, table["detector"][inside]),
-                      "pins": float(np.ptp(table["xin"][inside] - table["xout"][inside]) / 2)})
+                      "pins": float(np.ptp(table["xin"][inside] - table["xout"][inside]) / 2), "drift": float(drift)})
     return table, found
 
 
@@ -220,19 +231,19 @@ print rneg_ohm cl_pf
 """
 
 
-def detector_seconds(table, step_time, before, after, periods=4):
-    """Time from the middle of an amplitude step until the detector's cycle mean covers 63 % of its step."""
+def settle_seconds(table, column, step_time, before, after, periods=4, window=4e-6):
+    """Time from the middle of a step until the cycle mean of a column covers 63 % of its change."""
     period = 1 / DRIVE_HZ
-    edges = step_time + period * periods * np.arange(int(4e-6 / (period * periods)))
+    edges = step_time + period * periods * np.arange(int(window / (period * periods)))
     centres = edges + period * periods / 2
-    means = np.array([table["detector"][(table["time"] >= begin) & (table["time"] < begin + period * periods)].mean()
+    means = np.array([table[column][(table["time"] >= begin) & (table["time"] < begin + period * periods)].mean()
                       for begin in edges])
     if after == before:
-        raise spice.SimulationError("the detector did not move with the amplitude step")
+        raise spice.SimulationError(f"{column} did not move with the step at {step_time:.3g} s")
     share = (means - before) / (after - before)
     reached = np.nonzero(share >= 1 - np.exp(-1))[0]
     if len(reached) == 0:
-        raise spice.SimulationError("the detector did not settle within 4 us of the amplitude step")
+        raise spice.SimulationError(f"{column} did not settle within {window * 1e6:.0f} us of the step at {step_time:.3g} s")
     index = reached[0]
     crossing = centres[index]
     if index > 0:

@@ -15,25 +15,32 @@ LOW_AMP, HIGH_AMP = 0.40, 0.50
 
 
 def characterise(code, folder):
-    """Describing function, detector, OTA and their dynamics at one code, from three forced plateaus."""
+    """Describing function, detector, OTA and their lags at one code, from four forced plateaus.
+    The plateaus step the amplitude up at the low tail, the tail up at the high amplitude and the
+    amplitude down at the high tail, so that the detector is timed on its attack and on its decay."""
     forced.run(f"sweep_{code}", forced.sweep_deck(code), folder, ["sweep.txt"])
     offsets, tails = forced.read_sweep(folder)
-    ota = amplitude.Ota(offsets, tails)
     low, high = (forced.offset_for(offsets, tails, current) for current in (LOW_TAIL, HIGH_TAIL))
-    plateaus = [(LOW_AMP, low), (LOW_AMP, high), (HIGH_AMP, high)]
+    plateaus = [(LOW_AMP, low), (HIGH_AMP, low), (HIGH_AMP, high), (LOW_AMP, high)]
     forced.run(f"forced_{code}", forced.forced_deck(code, plateaus), folder, ["forced.txt"])
     table, points = forced.measure_plateaus(folder, plateaus)
     for point in points:
         print(f"code {code}: amplitude {point['amp']:.4f} V, tail {point['tail'] * 1e6:.1f} uA, "
               f"-Re(Z)/ESR {point['rneg'] / point['esr']:.3f}, VDET - VREP {point['detector'] * 1e3:.2f} mV, "
-              f"XIN mean {point['mean']:.3f} V")
+              f"XIN mean {point['mean']:.3f} V, drift {100 * point['drift']:.1f} %")
     law = amplitude.PowerLaw([p["amp"] for p in points], [p["tail"] for p in points],
                              [p["rneg"] / p["esr"] for p in points])
-    detector = amplitude.Detector(points)
-    step_time = forced.schedule(plateaus)[2][0]
-    seconds = forced.detector_seconds(table, step_time, points[1]["detector"], points[2]["detector"])
-    return {"ota": ota, "offsets": offsets, "tails": tails, "law": law, "detector": detector,
-            "detector_seconds": seconds, "points": points}
+
+    # Time the detector both ways and the XIN mean after the tail step
+    starts = [start for start, _ in forced.schedule(plateaus)]
+    attack = forced.settle_seconds(table, "detector", starts[1], points[0]["detector"], points[1]["detector"])
+    decay = forced.settle_seconds(table, "detector", starts[3], points[2]["detector"], points[3]["detector"])
+    mean = forced.settle_seconds(table, "xin", starts[2], points[1]["mean"], points[2]["mean"], window=8e-6)
+    print(f"code {code}: detector attack {attack * 1e9:.0f} ns, decay {decay * 1e9:.0f} ns, "
+          f"XIN mean {mean * 1e9:.0f} ns")
+    return {"ota": amplitude.Ota(offsets, tails), "offsets": offsets, "tails": tails, "law": law,
+            "detector": amplitude.Detector(points), "detector_seconds": max(attack, decay),
+            "mean_seconds": mean, "points": points}
 
 
 def operating_point(parts):
@@ -45,22 +52,29 @@ def operating_point(parts):
     return found[0], found[1], True
 
 
-def margin_at(code, folder):
-    parts = characterise(code, folder)
-    amp, tail, steady = operating_point(parts)
+def loop_at(code, parts, amp, tail, folder):
+    """Loop gain at the steady point, with the OTA's small-signal response there."""
     offset = forced.offset_for(parts["offsets"], parts["tails"], tail)
     forced.run(f"response_{code}", forced.response_deck(code, offset), folder, ["response.txt"])
     hertz, response = forced.read_response(folder)
     gain = amplitude.loop_gain(hertz, parts["law"], parts["detector"], amp, tail, response,
-                               parts["detector_seconds"])
+                               parts["detector_seconds"], parts["mean_seconds"])
+    peak = np.abs(response).max() / abs(response[0])
+    return hertz, gain, peak
+
+
+def margin_at(code, folder):
+    parts = characterise(code, folder)
+    amp, tail, steady = operating_point(parts)
+    hertz, gain, peak = loop_at(code, parts, amp, tail, folder)
     margin, crossover = amplitude.phase_margin(hertz, gain)
+    gain_margin = amplitude.gain_margin_db(hertz, gain)
     law, detector = parts["law"], parts["detector"]
     print(f"code {code}: {'steady' if steady else 'no steady point;'} amplitude {amp:.4f} V, tail {tail * 1e6:.1f} uA, "
-          f"g ~ I^{law.alpha:.2f} A^-{law.beta:.2f}, detector {detector.gain_amp:.3f} V/V and "
-          f"{detector.gain_tail:.1f} V/A, OTA {response[0].real * 1e3:.2f} mS, detector lag "
-          f"{parts['detector_seconds'] * 1e9:.0f} ns, loop gain {gain[0].real:.2f}, crossover {crossover / 1e3:.2f} kHz, "
-          f"margin {margin:.1f} deg", flush=True)
-    return margin, crossover
+          f"alpha {law.alpha:.2f}, beta {law.beta:.2f}, gamma {law.gamma:.2f}, detector {detector.gain_amp:.3f} V/V "
+          f"and {detector.gain_tail:.1f} V/A, OTA peak {peak:.2f} of its DC gain, loop gain {gain[0].real:.2f}, "
+          f"crossover {crossover / 1e3:.2f} kHz, margin {margin:.1f} deg, gain margin {gain_margin:.1f} dB", flush=True)
+    return margin, crossover, gain_margin
 
 
 def main():
@@ -73,6 +87,7 @@ def main():
     print(f"worst margin at code {worst}")
     print(f"pm_deg = {results[worst][0]:.4g}")
     print(f"crossover_khz = {results[worst][1] / 1e3:.4g}")
+    print(f"gain_margin_db = {min(result[2] for result in results.values()):.4g}")
 
 
 if __name__ == "__main__":

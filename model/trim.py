@@ -121,9 +121,9 @@ def choose_crystals(table_hz, nominal_hz):
     middle = (table[step] + table[step + 1]) / 2
     crystals.append((f"middle of the largest step, codes {step} and {step + 1}", 1e6 * (nominal_hz / middle - 1)))
 
-    # Count one either side of the MSB decision
+    # Count one either side of the MSB decision, and exactly on it
     msb = 1 << (BITS - 1)
-    for count in (target - 1, target + 1):
+    for count in (target - 1, target, target + 1):
         crystals.append((f"count {count - target:+d} at code {msb}", 1e6 * (window / count / table[msb] - 1)))
 
     # Reach both ends of the range, and 1 ppm beyond them

@@ -82,8 +82,9 @@ module xo_trim #(
   assign window_end = window_sync[2] && !window_sync[1];
 
   // Distance of the new count from the target
+  logic [COUNT_WIDTH-1:0] goal;
   logic [COUNT_WIDTH-1:0] distance;
-  assign distance = (count > target) ? count - target : target - count;
+  assign distance = (count > goal) ? count - goal : goal - count;
 
   // Search, reference domain
   logic [1:0] state;
@@ -105,6 +106,7 @@ module xo_trim #(
       probe <= 7'd0;
       neighbour <= 1'b0;
       lower_distance <= '0;
+      goal <= '0;
       request <= 1'b0;
       trim <= 7'd0;
       busy <= 1'b0;
@@ -118,6 +120,7 @@ module xo_trim #(
       case (state)
         Idle: begin
           if (start && !start_seen) begin
+            goal <= target;
             code <= 7'd0;
             probe <= 7'b1000000;
             neighbour <= 1'b0;
@@ -141,8 +144,9 @@ module xo_trim #(
         end
 
         // Count reference cycles over the window
+        // The count saturates, so a crystal clock far too slow still reads as slow.
         Measure: begin
-          if (window_ref) counter <= counter + 1'b1;
+          if (window_ref && !(&counter)) counter <= counter + 1'b1;
           if (window_end) begin
             request <= 1'b0;
             count <= counter;
@@ -164,7 +168,7 @@ module xo_trim #(
             lower_distance <= distance;
             neighbour <= 1'b1;
             if (code != 7'd127) trim <= code + 7'd1;
-          end else if (count <= target) begin
+          end else if (count <= goal) begin
             code <= trim;
             probe <= probe >> 1;
             trim <= trim | (probe >> 1);

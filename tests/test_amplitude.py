@@ -105,6 +105,37 @@ def test_phase_margin_of_a_known_two_pole_loop():
     assert 50 < margin < 70
 
 
+def test_phase_margin_takes_the_worst_of_several_crossings():
+    hertz = np.logspace(0, 7, 7001)
+    omega = 2j * np.pi * hertz
+    resonance = 2 * np.pi * 1e5
+    gain = 50 / (1 + omega / (2 * np.pi * 500)) + 0.3 * resonance ** 2 / (
+        omega ** 2 + 2 * 0.05 * resonance * omega + resonance ** 2)
+    magnitude = np.abs(gain)
+    crossings = np.nonzero(np.sign(magnitude[:-1] - 1) != np.sign(magnitude[1:] - 1))[0]
+    assert len(crossings) >= 3
+    expected = min(180 + np.degrees(np.angle(gain[index])) for index in crossings)
+    first = 180 + np.degrees(np.angle(gain[crossings[0]]))
+    margin, _ = amplitude.phase_margin(hertz, gain)
+    assert margin == pytest.approx(expected, abs=1.0)
+    assert margin < first - 20
+
+
+def test_a_loop_that_never_reaches_one_has_no_margin():
+    hertz = np.logspace(0, 7, 701)
+    margin, crossover = amplitude.phase_margin(hertz, two_pole(hertz, 0.8, 10.0, 1e4))
+    assert margin == 0.0 and math.isnan(crossover)
+
+
+def test_gain_margin_of_a_three_pole_loop():
+    hertz = np.logspace(0, 6, 6001)
+    pole = 1e3
+    gain = 4 / (1 + 1j * hertz / pole) ** 3
+    assert amplitude.gain_margin_db(hertz, gain) == pytest.approx(20 * math.log10(8 / 4), abs=0.05)
+    assert amplitude.gain_margin_db(hertz, 2 * gain) == pytest.approx(20 * math.log10(8 / 8), abs=0.05)
+    assert amplitude.gain_margin_db(hertz, two_pole(hertz, 100, 10.0, 1e3)) == math.inf
+
+
 def test_phase_margin_of_positive_feedback_fails():
     hertz = np.logspace(0, 7, 1401)
     margin, _ = amplitude.phase_margin(hertz, two_pole(hertz, -100, 10.0, 10e3))
@@ -123,7 +154,7 @@ def test_loop_sign_follows_the_ota():
     for sign, negative_feedback in ((-1, True), (1, False)):
         law, detector, ota = synthetic_loop(sign)
         response = np.full(len(hertz), sign * 5e-3, dtype=complex)
-        gain = amplitude.loop_gain(hertz, law, detector, 0.45, 100e-6, response, 200e-9)
+        gain = amplitude.loop_gain(hertz, law, detector, 0.45, 100e-6, response, 200e-9, 1e-6)
         assert (gain[0].real > 0) == negative_feedback
         margin, _ = amplitude.phase_margin(hertz, gain)
         assert (margin > 50) == negative_feedback

@@ -76,8 +76,26 @@ def test_plateaus_and_detector_lag_of_a_known_record(tmp_path):
         assert point["tail"] == pytest.approx(tail, rel=1e-6)
         assert point["detector"] == pytest.approx(level, abs=1e-4)
         assert point["cl"] == pytest.approx(1 / (2 * np.pi * HERTZ * 2000), rel=1e-3)
-    lag = forced.detector_seconds(table, forced.schedule(plateaus)[2][0], -0.020, 0.050)
+    lag = forced.settle_seconds(table, "detector", forced.schedule(plateaus)[2][0], -0.020, 0.050)
     assert lag == pytest.approx(0.3e-6, rel=0.15)
+    assert all(point["drift"] < 0.01 for point in points)
+
+
+def test_a_plateau_that_still_drifts_is_refused(tmp_path):
+    plateaus = [(0.40, 0.01), (0.40, -0.01), (0.50, -0.01)]
+    values = [(0.40, complex(-60, -2000), 50e-6, -0.025),
+              (0.40, complex(-240, -2000), 200e-6, -0.020),
+              (0.50, complex(-190, -2000), 200e-6, 0.050)]
+    write_forced(tmp_path, plateaus, values)
+    table = np.loadtxt(tmp_path / "forced.txt")
+    time = table[:, 0]
+    start, end = forced.schedule(plateaus)[1]
+    late = time > end - 0.2 * forced.LEVEL_S
+    inside = (time >= start) & (time < end)
+    table[inside & late, 3] = table[inside & late, 1] - 1.3 * (table[inside & late, 1] - table[inside & late, 3])
+    np.savetxt(tmp_path / "forced.txt", table)
+    with pytest.raises(spice.SimulationError):
+        forced.measure_plateaus(tmp_path, plateaus)
 
 
 def test_plateaus_refuse_a_missing_or_short_record(tmp_path):
