@@ -141,17 +141,21 @@ def read_rows(paths):
     return rows
 
 
-def source_of(row, netlists):
+def source_of(row):
+    """Where a row's figure comes from. The configuration simulates xo_amp, xo_det and xo_ota from
+    their extracted layouts and the other blocks from their schematics."""
     about = row.get("about", "")
+    if "of the model against the transistors" in about:
+        return "model against transistors, core extracted"
     for word, source in (("(model", "model"), ("(Verilator)", "Verilator"), ("(Icarus)", "Icarus")):
         if word in about:
             return source
     if row["name"].startswith("flow_"):
         return "OpenROAD flow"
-    return "transistors, " + ", ".join(sorted(netlists)) if netlists else "transistors"
+    return "transistors, core extracted"
 
 
-def characteristics_table(rows, values, netlists):
+def characteristics_table(rows, values):
     """Least, typical (median at tt) and greatest value of every row over its corners and samples."""
     lines = ["| Parameter | Min | Typ | Max | Unit | Limit | Source |", "|---|---|---|---|---|---|---|"]
     for row in rows:
@@ -165,21 +169,11 @@ def characteristics_table(rows, values, netlists):
             lines.append(f"| {about} | | | | {row.get('unit', '')} | {limit} | not measured |")
             continue
         typical = sorted(value for where, value in found if where.split()[0] == "tt")
-        middle = f"{typical[len(typical) // 2]:.4g}" if typical else ""
+        middle = f"{typical[len(typical) // 2]:.5g}" if typical else ""
         numbers = [value for _, value in found]
-        lines.append(f"| {about} | {min(numbers):.4g} | {middle} | {max(numbers):.4g} | {row.get('unit', '')} | "
-                     f"{limit} | {source_of(row, netlists.get(row['name'], set()))} |")
+        lines.append(f"| {about} | {min(numbers):.5g} | {middle} | {max(numbers):.5g} | {row.get('unit', '')} | "
+                     f"{limit} | {source_of(row)} |")
     return "\n".join(lines)
-
-
-def read_netlists(path):
-    """The netlist column of a values.csv, by row."""
-    found = defaultdict(set)
-    with Path(path).open(newline="") as handle:
-        for row in csv.DictReader(handle):
-            if row.get("netlist"):
-                found[row["row"]].add(row["netlist"])
-    return found
 
 
 def replace_block(text, table, caption):
@@ -212,7 +206,7 @@ def main():
             if len(sys.argv) != 5:
                 sys.exit(usage)
             rows = read_rows([LIMITS, CONFIGURATION])
-            table = characteristics_table(rows, read_values(sys.argv[3]), read_netlists(sys.argv[3]))
+            table = characteristics_table(rows, read_values(sys.argv[3]))
             text = replace_block(output.read_text(), table, sys.argv[4])
         else:
             folder = Path(sys.argv[3], "spec")

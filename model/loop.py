@@ -2,6 +2,7 @@
 # Amplitude loop phase margin from transistor benches
 
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -79,8 +80,15 @@ def margin_at(code, folder):
 
 def main():
     folder = spice.run_folder()
+
+    # Run the codes side by side, each in a folder of its own and each ngspice on one thread
+    folders = {code: folder / f"code_{code}" for code in CODES}
+    for path in folders.values():
+        path.mkdir(exist_ok=True)
     try:
-        results = {code: margin_at(code, folder) for code in CODES}
+        with ThreadPoolExecutor(max_workers=len(CODES)) as pool:
+            futures = {code: pool.submit(margin_at, code, folders[code]) for code in CODES}
+            results = {code: future.result() for code, future in futures.items()}
     except (spice.SimulationError, amplitude.ModelError) as error:
         sys.exit(f"loop.py: {error}")
     worst = min(results, key=lambda code: results[code][0])

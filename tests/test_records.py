@@ -83,14 +83,18 @@ def test_limits_come_from_the_limits_file(tmp_path):
 
 
 def test_characteristics_of_known_values(tmp_path):
-    rows = [{"name": "amplitude", "min": 0.3, "max": 0.6, "unit": "V", "about": "steady XIN amplitude (transistors)"},
+    rows = [{"name": "model_agreement", "min": -10, "max": 10, "unit": "%",
+             "about": "steady amplitude of the model against the transistors at the same corner"},
+            {"name": "amplitude", "min": 0.3, "max": 0.6, "unit": "V", "about": "steady XIN amplitude (transistors)"},
             {"name": "loop_pm", "min": 50, "unit": "deg", "about": "amplitude loop phase margin (model, detector)"},
             {"name": "startup", "max": 2, "unit": "ms", "stretch": True, "about": "start-up (model)"}]
     values = [("amplitude", "ss_cold code=0", 0.44), ("amplitude", "tt code=0", 0.46), ("amplitude", "tt code=127", 0.45),
               ("amplitude", "ff_hot code=127", 0.48), ("loop_pm", "ss_hot", 99.0), ("loop_pm", "tt", 94.5)]
-    table = records.characteristics_table(rows, values, {"amplitude": {"extracted"}})
+    table = records.characteristics_table(rows, values)
     lines = table.splitlines()
-    assert lines[2] == "| Steady XIN amplitude (transistors) | 0.44 | 0.46 | 0.48 | V | at least 0.3 and at most 0.6 | transistors, extracted |"
+    assert lines[2].endswith("| % | at least -10 and at most 10 | not measured |")
+    lines = lines[1:]
+    assert lines[2] == "| Steady XIN amplitude (transistors) | 0.44 | 0.46 | 0.48 | V | at least 0.3 and at most 0.6 | transistors, core extracted |"
     assert lines[3] == "| Amplitude loop phase margin (model, detector) | 94.5 | 94.5 | 99 | deg | at least 50 | model |"
     assert lines[4] == "| Start-up (model) | | | | ms | at most 2 (stretch) | not measured |"
 
