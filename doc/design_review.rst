@@ -381,8 +381,8 @@ The crystal's new specified load, the trim search logic and the model's loop ben
    * - V16
      - The margin was read at the first crossing only. With a 4.9 dB peak of the OTA's response near 100 kHz, a loop from the plan's own figures crosses 1 at 37, 52 and 109 kHz with margins of 121, 118 and 39 degrees, and the first-crossing rule passed it.
      - Serious
-     - loop_pm is the smallest margin over every crossing. The loop bench also prints the gain margin and the height of the OTA's peak.
-     - loop_pm at every corner; tests/test_amplitude.py
+     - loop_pm is the smallest margin over every crossing. The project's row loop_gain_margin asks for at least 6 dB of gain margin, and the loop bench prints the height of the OTA's peak.
+     - loop_pm and loop_gain_margin at every corner; tests/test_amplitude.py
    * - V17
      - The detector's lag was taken on its attack, which for an exponential follower is several times faster than its decay.
      - Minor

@@ -14,7 +14,45 @@ import figures  # noqa: E402
 SLOW = CASES / "flow_timing_slow.rpt"
 FAST = CASES / "flow_timing_fast.rpt"
 ROUTE = CASES / "flow_route.json"
-DRC = CASES / "flow_drc.lyrdb"
+DRC_TEXT = """<?xml version="1.0" encoding="utf-8"?>
+<report-database>
+ <description>SKY130 DRC runset</description>
+ <top-cell>xo_trim</top-cell>
+ <categories>
+  <category>
+   <name>m1.2</name>
+   <description>m1.2 : min. m1 spacing : 0.14um</description>
+  </category>
+  <category>
+   <name>npc.2</name>
+   <description>npc.2 : min. npc spacing : 0.27um</description>
+  </category>
+ </categories>
+ <cells>
+  <cell>
+   <name>xo_trim</name>
+  </cell>
+ </cells>
+ <items>
+  <item>
+   <category>'m1.2'</category>
+   <cell>xo_trim</cell>
+   <multiplicity>1</multiplicity>
+   <values>
+    <value>edge-pair: (10.2,20.1;10.5,20.1)|(10.5,20.2;10.2,20.2)</value>
+   </values>
+  </item>
+  <item>
+   <category>'npc.2'</category>
+   <cell>xo_trim</cell>
+   <multiplicity>1</multiplicity>
+   <values>
+    <value>edge-pair: (31.0,8.4;31.2,8.4)|(31.2,8.6;31.0,8.6)</value>
+   </values>
+  </item>
+ </items>
+</report-database>
+"""
 
 
 def edited(tmp_path, source, old, new, count=1):
@@ -59,14 +97,16 @@ def test_route_missing(tmp_path):
 
 # KLayout DRC
 
-def test_drc_items():
+def test_drc_items(tmp_path):
     print("KLayout DRC items of a known database")
-    assert figures.drc_violations(DRC) == 2
+    path = tmp_path / "6_drc.lyrdb"
+    path.write_text(DRC_TEXT)
+    assert figures.drc_violations(path) == 2
 
 
 def test_drc_clean(tmp_path):
     print("KLayout DRC database with no item")
-    text = DRC.read_text()
+    text = DRC_TEXT
     start, end = text.index(" <items>"), text.index(" </items>")
     path = tmp_path / "clean.lyrdb"
     path.write_text(text[:start] + " <items>\n" + text[end:])
@@ -80,9 +120,9 @@ def test_drc_clean(tmp_path):
 ])
 def test_drc_garbled(tmp_path, old, new):
     print(f"KLayout DRC database with {old!r} made {new!r}")
-    text = DRC.read_text()
+    text = DRC_TEXT
     assert old in text
-    path = tmp_path / DRC.name
+    path = tmp_path / "6_drc.lyrdb"
     path.write_text(text.replace(old, new).replace(old.replace("<", "</"), new.replace("<", "</")))
     with pytest.raises(figures.ReportError):
         figures.drc_violations(path)
@@ -90,7 +130,7 @@ def test_drc_garbled(tmp_path, old, new):
 
 def test_drc_without_rules(tmp_path):
     print("KLayout DRC database whose deck checked no rule")
-    text = DRC.read_text()
+    text = DRC_TEXT
     start, end = text.index(" <categories>"), text.index(" </categories>")
     path = tmp_path / "norules.lyrdb"
     path.write_text(text[:start] + " <categories>\n" + text[end:])
@@ -157,9 +197,11 @@ def test_worst_needs_both_corners():
 # Whole script
 
 @pytest.mark.parametrize("timing", [(SLOW, FAST), (FAST, SLOW)])
-def test_script_prints_figures(timing):
+def test_script_prints_figures(timing, tmp_path):
     print(f"figures.py on {[path.name for path in timing]}")
-    result = run_figures("--route", ROUTE, "--drc", DRC, "--timing", *timing)
+    drc = tmp_path / "6_drc.lyrdb"
+    drc.write_text(DRC_TEXT)
+    result = run_figures("--route", ROUTE, "--drc", drc, "--timing", *timing)
     assert result.returncode == 0, result.stderr
     lines = result.stdout.splitlines()
     assert "violations = 6" in lines
@@ -169,6 +211,8 @@ def test_script_prints_figures(timing):
 
 def test_script_fails_on_missing_report(tmp_path):
     print("figures.py with the fast report missing")
-    result = run_figures("--route", ROUTE, "--drc", DRC, "--timing", SLOW, tmp_path / "timing_fast.rpt")
+    drc = tmp_path / "6_drc.lyrdb"
+    drc.write_text(DRC_TEXT)
+    result = run_figures("--route", ROUTE, "--drc", drc, "--timing", SLOW, tmp_path / "timing_fast.rpt")
     assert result.returncode != 0
     assert "setup_slack_ns" not in result.stdout

@@ -159,7 +159,8 @@ def test_flicker_corner_is_the_white_weighted_mean():
 
 @pytest.fixture(scope="module")
 def cases(tmp_path_factory):
-    """ngspice's own outputs of two small decks, written for these tests."""
+    """ngspice's own outputs of two small decks, written for these tests. noise.run_ngspice gives
+    each run the .spiceinit of the benches, with set ngbehavior=hsa."""
     folder = tmp_path_factory.mktemp("ngspice")
     noise.run_ngspice(folder, "divider", DIVIDER_DECK)
     noise.run_ngspice(folder, "lowpass", LOWPASS_DECK)
