@@ -74,7 +74,8 @@ extracted: layout
 	  build/extracted/xo_ota.spice
 
 # Run every configuration whole and side by side; SIGNOFF FAIL and ERROR exit non-zero
-signoff: extracted logic
+signoff:
+	$(MAKE) -j2 extracted logic
 	@mkdir -p build/logs; \
 	for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \

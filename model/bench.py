@@ -12,7 +12,7 @@ from model import amplitude, crystal, forced, loop, spice, tables, trim  # noqa:
 
 ROOT = Path(__file__).resolve().parents[1]
 CODE = 127
-CLOSED_LEVELS = (0.88, 0.96, 1.04, 1.12)
+CLOSED_LEVELS = (0.92, 1.0, 1.08)
 
 
 def bank_deck():

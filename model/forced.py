@@ -13,6 +13,8 @@ from model import spice  # noqa: E402
 DRIVE_HZ = 25.016e6
 REST_S = 6e-6
 LEVEL_S = 12e-6
+PLATEAU_REST_S = 6e-6
+PLATEAU_S = 10e-6
 STEP_S = 0.8e-9
 RAMP_S = 0.2e-6
 DRIFT_LIMIT = 0.1
@@ -97,10 +99,11 @@ def check_means(table, time, limit=0.3):
         raise spice.SimulationError(f"false solution, the means of XIN and XOUT differ by {gap:.3f} V")
 
 
-def schedule(plateaus):
-    """Start and end of every plateau after the rest."""
-    starts = REST_S + LEVEL_S * np.arange(len(plateaus))
-    return [(start, start + LEVEL_S) for start in starts]
+def schedule(count, rest=PLATEAU_REST_S, level=PLATEAU_S):
+    """Start and end of every level after the rest; the forced plateaus are shorter than the
+    closed-loop levels, because the tail is held and only the XIN mean has to settle."""
+    starts = rest + level * np.arange(count)
+    return [(start, start + level) for start in starts]
 
 
 def drive(envelope, stop, saved, written):
@@ -130,20 +133,19 @@ tran {STEP_S} {stop:.4e} 0 {STEP_S}
 """
 
 
-def levels(amps):
+def levels(amps, rest, level):
     """Envelope points of the drive, a rest and then one level for each amplitude."""
-    envelope = ["0 0", f"{REST_S:.4e} 0"]
-    for index, amplitude in enumerate(amps):
-        start = REST_S + LEVEL_S * index
-        envelope += [f"{start + RAMP_S:.4e} {{{amplitude:.6f}/zxin}}", f"{start + LEVEL_S:.4e} {{{amplitude:.6f}/zxin}}"]
-    return envelope, REST_S + LEVEL_S * len(amps)
+    envelope = ["0 0", f"{rest:.4e} 0"]
+    for (start, end), amplitude in zip(schedule(len(amps), rest, level), amps):
+        envelope += [f"{start + RAMP_S:.4e} {{{amplitude:.6f}/zxin}}", f"{end:.4e} {{{amplitude:.6f}/zxin}}"]
+    return envelope, rest + level * len(amps)
 
 
 def forced_deck(code, plateaus):
     """Transient with the drive and the offset stepped through (amplitude, offset) plateaus."""
-    envelope, stop = levels([amplitude for amplitude, _ in plateaus])
-    offsets = [f"0 {plateaus[0][1]:.6f}", f"{REST_S:.4e} {plateaus[0][1]:.6f}"]
-    for (start, end), (_, offset) in zip(schedule(plateaus), plateaus):
+    envelope, stop = levels([amplitude for amplitude, _ in plateaus], PLATEAU_REST_S, PLATEAU_S)
+    offsets = [f"0 {plateaus[0][1]:.6f}", f"{PLATEAU_REST_S:.4e} {plateaus[0][1]:.6f}"]
+    for (start, end), (_, offset) in zip(schedule(len(plateaus)), plateaus):
         offsets += [f"{start + RAMP_S:.4e} {offset:.6f}", f"{end:.4e} {offset:.6f}"]
     return (spice.deck_head(f"forced drive at code {code}") + FIXTURE.format(code=code)
             + f"voffset vforce vrep pwl({' '.join(offsets)})\n"
@@ -154,14 +156,14 @@ def forced_deck(code, plateaus):
 def measure_plateaus(folder, plateaus, share=0.4):
     """Amplitude, negative resistance, ESR, CL, tail, XIN mean and detector output of every plateau."""
     table = measure.read_wrdata(Path(folder, "forced.txt"), ["xin", "xout", "current", "tail", "detector"])
-    check_means(table, schedule(plateaus)[-1][1] - 2e-6)
+    check_means(table, schedule(len(plateaus))[-1][1] - 2e-6)
     found = []
-    for (begin, end), (_, offset) in zip(schedule(plateaus), plateaus):
+    for (begin, end), (_, offset) in zip(schedule(len(plateaus)), plateaus):
         span = (table["time"] >= begin + RAMP_S) & (table["time"] <= end)
         if span.sum() < 100:
             raise spice.SimulationError(f"the plateau ending at {end:.3g} s was not simulated")
         hertz = measure.frequency(table["time"][span], table["current"][span], 0.0)
-        periods = np.floor(share * LEVEL_S * hertz)
+        periods = np.floor(share * PLATEAU_S * hertz)
         inside = (table["time"] >= end - periods / hertz) & (table["time"] <= end)
         time = table["time"][inside]
         value = measure.impedance(time, table["xin"][inside] - table["xout"][inside], table["current"][inside], hertz)
@@ -254,7 +256,7 @@ def settle_seconds(table, column, step_time, before, after, periods=4, window=4e
 
 def closed_deck(code, amps):
     """The whole IP with its loop closed, driven through amplitude levels, as the drive bench does."""
-    envelope, stop = levels(amps)
+    envelope, stop = levels(amps, REST_S, LEVEL_S)
     return spice.deck_head(f"closed-loop drive at code {code}") + f"""
 vsup vdd 0 {{vdd}}
 xtrim t0 t1 t2 t3 t4 t5 t6 vdd 0 trim_drive code={code}

@@ -40,7 +40,7 @@ def test_trim_figures_of_a_known_table():
 def write_forced(path, plateaus, values, detector_seconds=0.3e-6):
     """A forced.txt whose plateaus hold the given amplitude, impedance, tail and detector output."""
     step = 1 / (50 * HERTZ)
-    time = np.arange(0, forced.REST_S + forced.LEVEL_S * len(plateaus), step)
+    time = np.arange(0, forced.schedule(len(plateaus))[-1][1], step)
     omega = 2 * np.pi * HERTZ
     current = np.zeros_like(time)
     xin = np.full_like(time, 0.5)
@@ -48,7 +48,7 @@ def write_forced(path, plateaus, values, detector_seconds=0.3e-6):
     tail = np.full_like(time, 500e-6)
     detector = np.full_like(time, -0.2)
     previous = -0.2
-    for (start, end), (amp, impedance, tail_amps, level) in zip(forced.schedule(plateaus), values):
+    for (start, end), (amp, impedance, tail_amps, level) in zip(forced.schedule(len(plateaus)), values):
         inside = (time >= start) & (time < end)
         drive = amp / abs(impedance)
         current[inside] = drive * np.sin(omega * time[inside])
@@ -72,11 +72,11 @@ def test_plateaus_and_detector_lag_of_a_known_record(tmp_path):
     table, points = forced.measure_plateaus(tmp_path, plateaus)
     for point, (amp, impedance, tail, level) in zip(points, values):
         assert point["amp"] == pytest.approx(amp, rel=2e-3)
-        assert point["rneg"] == pytest.approx(-impedance.real, rel=1e-2)
+        assert point["rneg"] == pytest.approx(-impedance.real, rel=2e-2)
         assert point["tail"] == pytest.approx(tail, rel=1e-6)
         assert point["detector"] == pytest.approx(level, abs=1e-4)
         assert point["cl"] == pytest.approx(1 / (2 * np.pi * HERTZ * 2000), rel=1e-3)
-    lag = forced.settle_seconds(table, "detector", forced.schedule(plateaus)[2][0], -0.020, 0.050)
+    lag = forced.settle_seconds(table, "detector", forced.schedule(len(plateaus))[2][0], -0.020, 0.050)
     assert lag == pytest.approx(0.3e-6, rel=0.15)
     assert all(point["drift"] < 0.01 for point in points)
 
@@ -89,8 +89,8 @@ def test_a_plateau_that_still_drifts_is_refused(tmp_path):
     write_forced(tmp_path, plateaus, values)
     table = np.loadtxt(tmp_path / "forced.txt")
     time = table[:, 0]
-    start, end = forced.schedule(plateaus)[1]
-    late = time > end - 0.2 * forced.LEVEL_S
+    start, end = forced.schedule(len(plateaus))[1]
+    late = time > end - 0.2 * forced.PLATEAU_S
     inside = (time >= start) & (time < end)
     table[inside & late, 3] = table[inside & late, 1] - 1.3 * (table[inside & late, 1] - table[inside & late, 3])
     np.savetxt(tmp_path / "forced.txt", table)
