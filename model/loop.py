@@ -33,7 +33,7 @@ def characterise(code, folder):
                              [p["rneg"] / p["esr"] for p in points])
 
     # Time the detector both ways and the XIN mean after the tail step
-    starts = [start for start, _ in forced.schedule(plateaus)]
+    starts = [start for start, _ in forced.schedule(len(plateaus))]
     attack = forced.settle_seconds(table, "detector", starts[1], points[0]["detector"], points[1]["detector"])
     decay = forced.settle_seconds(table, "detector", starts[3], points[2]["detector"], points[3]["detector"])
     mean = forced.settle_seconds(table, "xin", starts[2], points[1]["mean"], points[2]["mean"], window=8e-6)
