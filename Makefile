@@ -51,9 +51,9 @@ noise: extracted
 DATASHEET_RUN ?= build/signoff/graxtal
 DATASHEET_CAPTION ?= Figures of the run in $(DATASHEET_RUN).
 datasheet:
-	$(PYTHON) model/plots.py $(DATASHEET_RUN)/spec doc "$(DATASHEET_CAPTION)"
+	$(PYTHON) model/plots.py $(DATASHEET_RUN)/spec doc '$(DATASHEET_CAPTION)'
 	$(PYTHON) benches/plot_top.py $(DATASHEET_RUN)/spec/top doc/top_tt.png
-	$(PYTHON) benches/records.py characteristics doc/datasheet.md $(DATASHEET_RUN)/spec/values.csv "$(DATASHEET_CAPTION)"
+	$(PYTHON) benches/records.py characteristics doc/datasheet.md $(DATASHEET_RUN)/spec/values.csv '$(DATASHEET_CAPTION)'
 
 # Regenerate the logic bench's frequency tables from the bank bench at every corner
 tables: extracted

@@ -162,3 +162,8 @@ Silent resistors in .noise
 --------------------------
 
 The body of res_xhigh_po is a behavioural resistor in the kit, which ngspice leaves silent in .noise, so a one-resistor deck read 0.0004 to 0.004 of 4kTR. res_high_po reads 1.0000. The phase-noise estimate puts the missing thermal noise back with a companion across every res_xhigh_po instance (a resistor beside a VCCS of the opposite conductance), which leaves the operating point and every response unchanged. The buffer's sense resistor is then its largest single contributor at tt.
+
+CI time with the model
+----------------------
+
+With the loop and model benches added, CI took 30.0 minutes on 8 cores. signoff starts a configuration's runs in the order of its rows, and the locked rows come first, so the top bench's code 0 runs, which take about 6.5 minutes each, started last and set the end of the run. That row now comes first among the project's rows, the forced plateaus of the loop and model benches are 10 us instead of 12 us, the model's closed-loop check has three levels instead of four, and the loop bench runs its three codes side by side. CI then took 26.7 minutes. At 8 us plateaus the detector's reading of the tail current had not settled and the gain margin at ss_cold read 7.9 dB against 12.1 dB at 12 us, so the plateaus were not cut further.

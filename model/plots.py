@@ -39,21 +39,20 @@ def amplitude_corners(values, output, run):
     rows = [row for row in csv.DictReader(open(values)) if row["row"] == "amplitude"]
     if not rows:
         sys.exit(f"plots.py: {values} holds no amplitude row")
+    names = list(CORNERS)
     figure, axis = plt.subplots(figsize=(6, 3.2), dpi=100)
-    for code, marker in (("0", "o"), ("127", "s")):
-        points = [(TEMPERATURES[row["where"].split()[0]], float(row["value"]), row["where"].split()[0])
-                  for row in rows if row["where"].endswith(f"code={code}")]
-        if not points:
-            sys.exit(f"plots.py: {values} holds no amplitude at code {code}")
-        axis.scatter([p[0] for p in points], [p[1] for p in points], marker=marker, label=f"code {code}")
-        for temperature, amp, corner in points:
-            axis.annotate(corner, (temperature, amp), fontsize=7, xytext=(4, 2), textcoords="offset points")
+    for code, marker, shift in (("0", "o", -0.08), ("127", "s", 0.08)):
+        points = {row["where"].split()[0]: float(row["value"]) for row in rows if row["where"].endswith(f"code={code}")}
+        if set(points) != set(names):
+            sys.exit(f"plots.py: {values} lacks the amplitude at code {code} at some corner")
+        axis.scatter([index + shift for index in range(len(names))], [points[name] for name in names],
+                     marker=marker, label=f"code {code}")
+    axis.set_xticks(range(len(names)), [f"{name}\n{TEMPERATURES[name]} C" for name in names])
     axis.axhline(0.3, color="0.5", linestyle="--", linewidth=1)
     axis.axhline(0.6, color="0.5", linestyle="--", linewidth=1)
     axis.set_ylim(0.25, 0.65)
-    axis.set_xlabel("temperature (C)")
     axis.set_ylabel("XIN amplitude (V peak)")
-    axis.set_title(f"Steady amplitude over corners (drive bench, extracted core, {run})", fontsize=9)
+    axis.set_title(f"Steady amplitude (drive bench, extracted core, {run})", fontsize=9)
     axis.legend(fontsize=7)
     axis.grid(alpha=0.3)
     figure.tight_layout()
