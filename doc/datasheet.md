@@ -121,6 +121,8 @@ The model bench also gives these figures, which no row bounds, in the same CI ru
 
 ## Typical curves
 
+The curves come from the CI run of commit f00eca3. The frequency against code and the start-up envelope are the model's, from the bank sweep and the describing function at each corner. The steady amplitude comes from the drive bench and the clock waveform from the top bench at tt, both with the core extracted. The layouts are the drawn cells of `layout/draw_core.py`.
+
 ![Frequency against code](trim_curve.png)
 
 ![Steady amplitude over corners and temperature](amplitude_corners.png)
