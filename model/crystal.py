@@ -38,10 +38,11 @@ def growth_per_s(negative_ohm, load_farad):
     return MOTIONAL_OHM / (2 * MOTIONAL_H) * (negative_ohm / esr(load_farad) - 1)
 
 
-def motional_amps(pin_volts, load_farad):
+def motional_amps(pin_volts, load_farad, hertz=None):
     """Motional current for a crystal voltage across C0 in parallel with CL."""
-    return 2 * math.pi * series_hz() * (SHUNT_F + np.asarray(load_farad, dtype=float)) * pin_volts
+    hertz = series_hz() if hertz is None else hertz
+    return 2 * math.pi * hertz * (SHUNT_F + np.asarray(load_farad, dtype=float)) * pin_volts
 
 
-def drive_watts(pin_volts, load_farad):
-    return MOTIONAL_OHM * motional_amps(pin_volts, load_farad) ** 2 / 2
+def drive_watts(pin_volts, load_farad, hertz=None):
+    return MOTIONAL_OHM * motional_amps(pin_volts, load_farad, hertz) ** 2 / 2

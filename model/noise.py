@@ -16,7 +16,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
-from model import crystal  # noqa: E402
+from model import crystal, spice  # noqa: E402
 import measure  # noqa: E402
 
 BOLTZMANN = 1.380649e-23
@@ -36,12 +36,6 @@ SWEEP_STOP_HZ = 10e9
 
 BUILD = ROOT / "build" / "noise"
 DOC = ROOT / "doc"
-SPICEINIT = """set num_threads=1
-set ng_nomodcheck
-set norefvalue
-set numdgt=10
-set ngbehavior=hsa
-"""
 DRAWN_CELLS = ("xo_amp", "xo_det", "xo_ota")
 SCHEMATIC_CELLS = ("xo_bias", "xo_bank1", "xo_bank2", "xo_buf")
 CLOCK_CELL = "sky130_fd_sc_hd__clkbuf_4"
@@ -100,22 +94,17 @@ def corner_header(kit, corner, pdk_root):
 # ngspice runs
 
 def run_ngspice(folder, name, deck):
-    """Run one deck in batch mode, and fail on an error line or a non-zero exit."""
+    """Run one deck in batch mode with the benches' .spiceinit, and fail on an error line, a
+    singular matrix, a failed convergence or a non-zero exit."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(SPICEINIT)
-    (folder / f"{name}.sp").write_text(deck)
-    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
-    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=environment,
-                            capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (folder / f"{name}.log").write_text(log)
-    problems = [line for line in log.splitlines()
-                if re.search(r"\berror\b|\bfatal\b|aborted|singular matrix|timestep too small|no convergence",
-                             line, re.I)]
-    if result.returncode != 0 or problems:
-        detail = "; ".join(problems[:3]) or f"exit status {result.returncode}"
-        raise NoiseError(f"{name}: {detail} (see {folder / (name + '.log')})")
+    try:
+        log = spice.run(name, deck, folder)
+    except spice.SimulationError as error:
+        raise NoiseError(str(error)) from None
+    problems = [line for line in log.splitlines() if re.search(r"singular matrix|no convergence", line, re.I)]
+    if problems:
+        raise NoiseError(f"{name}: {'; '.join(problems[:3])} (see {folder / (name + '.log')})")
     return log
 
 
@@ -248,15 +237,6 @@ def at(frequency, values, hertz):
 
 def thermal_density(ohm, kelvin):
     return 4 * BOLTZMANN * kelvin * ohm
-
-
-def motional_amps(pin_volts, load_farad, hertz):
-    """Motional current that holds a pin amplitude across C0 in parallel with CL."""
-    return 2 * math.pi * hertz * (crystal.SHUNT_F + load_farad) * pin_volts
-
-
-def drive_watts(motional):
-    return crystal.MOTIONAL_OHM * motional ** 2 / 2
 
 
 def loaded_q(hertz):
@@ -774,8 +754,8 @@ def estimate(corner, point, amplifier, buffer):
     kelvin = corner["temp"] + ZERO_CELSIUS
     load = 1e-12 * point["cl_pf"]
     carrier = float(crystal.loaded_hz(load))
-    motional = motional_amps(point["pins_v"], load, carrier)
-    watts = drive_watts(motional)
+    motional = float(crystal.motional_amps(point["pins_v"], load, carrier))
+    watts = float(crystal.drive_watts(point["pins_v"], load, carrier))
     quality = loaded_q(carrier)
     frequency = amplifier["frequency"]
     offsets = np.logspace(math.log10(PLOT_BAND_HZ[0]), math.log10(PLOT_BAND_HZ[1]), 201)

@@ -10,7 +10,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from model import noise  # noqa: E402
+from model import crystal, noise  # noqa: E402
 
 DIVIDER_DECK = """noise of a 1 kohm over 3 kohm divider for tests/test_noise.py
 v1 in 0 dc 0 ac 1
@@ -65,9 +65,9 @@ def test_resonator_term_is_leesons_form():
 
 def test_motional_current_and_drive_level():
     print("motional current of 1 V across 2 pF and 8 pF at 25 MHz")
-    motional = noise.motional_amps(1.0, 8e-12, CARRIER)
+    motional = crystal.motional_amps(1.0, 8e-12, CARRIER)
     assert motional == pytest.approx(2 * math.pi * CARRIER * 10e-12, rel=1e-12)
-    assert noise.drive_watts(motional) == pytest.approx(20.0 * motional ** 2, rel=1e-12)
+    assert crystal.drive_watts(1.0, 8e-12, CARRIER) == pytest.approx(20.0 * motional ** 2, rel=1e-12)
 
 
 def test_additive_noise_on_a_sine():
