@@ -27,7 +27,7 @@ The trim search `rtl/xo_trim.sv` counts reference cycles over 2^22 crystal cycle
 
 The table below is the specification table of the CI run named in its caption. The datasheet (`doc/datasheet.md`) gives the same rows with their least, typical and greatest values, the model's other figures, the curves and the production trim procedure.
 
-Figures of `signoff run signoff/graxtal.toml -j 8` in `.ci/run` on a clean clone of commit f00eca3 (2026-12-25, SIGNOFF PASS; the whole of CI took 26.7 minutes on 8 cores). The benches simulate xo_amp, xo_det and xo_ota from their extracted layouts (parallel fingers merged), and xo_bias, the banks and xo_buf from their schematics with estimated wire loads. The model's rows take their parameters from transistor benches of the same netlists at the same corner, and the logic's rows come from Verilator, Icarus and the stock OpenROAD flow. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C), with fixed-seed mismatch where a row asks for samples. The simulated clock frequency lies about 330 ppm below the crystal's, because trapezoidal integration at 0.4 ns steps lowers an LC resonance by that much.
+Figures of `signoff run signoff/graxtal.toml -j 8` in `.ci/run` on a clean clone of commit c6d151c (2026-12-25, SIGNOFF PASS; the whole of CI took 25.2 minutes on 8 cores; the run of f00eca3 gave the same table in 26.7 minutes). The benches simulate xo_amp, xo_det and xo_ota from their extracted layouts (parallel fingers merged), and xo_bias, the banks and xo_buf from their schematics with estimated wire loads. The model's rows take their parameters from transistor benches of the same netlists at the same corner, and the logic's rows come from Verilator, Icarus and the stock OpenROAD flow. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C), with fixed-seed mismatch where a row asks for samples. The simulated clock frequency lies about 330 ppm below the crystal's, because trapezoidal integration at 0.4 ns steps lowers an LC resonance by that much.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|

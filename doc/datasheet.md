@@ -64,7 +64,7 @@ TRIM sets CL. Every code step changes the frequency by at most 1.6 ppm, and the 
 The table gives every row of the specification and the project's own rows, with the least value, the typical value (the median at tt) and the greatest value over the corners, codes and samples that each row runs. `make datasheet` writes it from a run of signoff/graxtal.toml.
 
 <!-- characteristics -->
-Figures of signoff run signoff/graxtal.toml -j 8 in .ci/run on a clean clone of commit f00eca3 (2026-12-25, SIGNOFF PASS, 26.7 minutes for the whole of CI on 8 cores). The transistor rows simulate xo_amp, xo_det and xo_ota from their extracted layouts and xo_bias, the banks and xo_buf from their schematics.
+Figures of signoff run signoff/graxtal.toml -j 8 in .ci/run on a clean clone of commit c6d151c (2026-12-25, SIGNOFF PASS, 25.2 minutes for the whole of CI on 8 cores). The transistor rows simulate xo_amp, xo_det and xo_ota from their extracted layouts and xo_bias, the banks and xo_buf from their schematics.
 
 | Parameter | Min | Typ | Max | Unit | Limit | Source |
 |---|---|---|---|---|---|---|
@@ -121,7 +121,7 @@ The model bench also gives these figures, which no row bounds, in the same CI ru
 
 ## Typical curves
 
-The curves come from the CI run of commit f00eca3. The frequency against code and the start-up envelope are the model's, from the bank sweep and the describing function at each corner. The steady amplitude comes from the drive bench and the clock waveform from the top bench at tt, both with the core extracted. The layouts are the drawn cells of `layout/draw_core.py`.
+The curves come from the CI run of commit f00eca3, whose figures the run of c6d151c repeated exactly. The frequency against code and the start-up envelope are the model's, from the bank sweep and the describing function at each corner. The steady amplitude comes from the drive bench and the clock waveform from the top bench at tt, both with the core extracted. The layouts are the drawn cells of `layout/draw_core.py`.
 
 ![Frequency against code](trim_curve.png)
 
