@@ -3,13 +3,16 @@
 .include ../spice/graxtal.spice
 .param code=127 fdrive=25.016e6 rest=6u level=12u
 .param zxin=750
+* The select follows the end of the range that the code names, so code 0 is the lowest CL
+* (SEL = 0) and code 127 the highest (SEL = 3), unless a row sets sel
+.param sel={code < 64 ? 0 : 3}
 
 * supply and trim
 vsup vdd 0 {vdd}
-xtrim t0 t1 t2 t3 t4 t5 t6 vdd 0 trim_drive code={code}
+xtrim t0 t1 t2 t3 t4 t5 t6 s0 s1 vdd 0 trim_drive code={code} sel={sel}
 
 * IP with an ammeter in the gain device's ground, board and clock load
-xdut xin xout clk t0 t1 t2 t3 t4 t5 t6 vdd 0 vssamp graxtal_core
+xdut xin xout clk t0 t1 t2 t3 t4 t5 t6 s0 s1 vdd 0 vssamp graxtal_core
 vtail vssamp 0 0
 xpads xin xout 0 board
 cclk clk 0 100f

@@ -4,15 +4,18 @@
 .param code=127 amp=0.3 fdrive=25.016e6
 .param zxin=400 tpreset=1.5u tstart=4u tstop=5u
 .csparam fdrive={fdrive}
+* The select follows the end of the range that the code names, so code 0 is the lowest CL
+* (SEL = 0) and code 127 the highest (SEL = 3), unless a row sets sel
+.param sel={code < 64 ? 0 : 3}
 
 * settled supply and trim
 * The crystal needs milliseconds to build up its swing, so the supply, the reference and the
 * loop's start state are long settled before XIN reaches 0.1 V.
 vsup vdd 0 {vdd}
-xtrim t0 t1 t2 t3 t4 t5 t6 vdd 0 trim_drive code={code}
+xtrim t0 t1 t2 t3 t4 t5 t6 s0 s1 vdd 0 trim_drive code={code} sel={sel}
 
 * IP, board and clock load
-xdut xin xout clk t0 t1 t2 t3 t4 t5 t6 vdd 0 graxtal
+xdut xin xout clk t0 t1 t2 t3 t4 t5 t6 s0 s1 vdd 0 graxtal
 xpads xin xout 0 board
 cclk clk 0 100f
 

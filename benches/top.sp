@@ -4,13 +4,16 @@
 .param code=127 apreset=0.55 tstop=100u
 .param c1est={8.5p + code*42f} ipreset={apreset*6.2832*25.016e6*c1est}
 .param tsave={tstop-24u}
+* The select follows the end of the range that the code names, so code 0 is the lowest CL
+* (SEL = 0) and code 127 the highest (SEL = 3), unless a row sets sel
+.param sel={code < 64 ? 0 : 3}
 
 * supply and trim
 vsup vdd 0 {vdd}
-xtrim t0 t1 t2 t3 t4 t5 t6 vdd 0 trim_drive code={code}
+xtrim t0 t1 t2 t3 t4 t5 t6 s0 s1 vdd 0 trim_drive code={code} sel={sel}
 
 * IP, crystal, board and clock load
-xdut xin xout clk t0 t1 t2 t3 t4 t5 t6 vdd 0 graxtal
+xdut xin xout clk t0 t1 t2 t3 t4 t5 t6 s0 s1 vdd 0 graxtal
 xcrystal xin xout xtal imotion={ipreset}
 xpads xin xout 0 board
 cclk clk 0 100f

@@ -18,8 +18,8 @@ cpadin XIN VSS 2p
 cpadout XOUT VSS 2p
 .ends board
 
-* trim code from VDD-level drivers with 1 ns edges through 1 kOhm
-.subckt trim_drive TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 VDD VSS code=127
+* static trim code and load select from VDD-level drivers through 1 kOhm
+.subckt trim_drive TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 SEL0 SEL1 VDD VSS code=127 sel=3
 xbit0 TRIM0 VDD VSS trim_bit bit={floor(code/1)-2*floor(code/2)}
 xbit1 TRIM1 VDD VSS trim_bit bit={floor(code/2)-2*floor(code/4)}
 xbit2 TRIM2 VDD VSS trim_bit bit={floor(code/4)-2*floor(code/8)}
@@ -27,6 +27,8 @@ xbit3 TRIM3 VDD VSS trim_bit bit={floor(code/8)-2*floor(code/16)}
 xbit4 TRIM4 VDD VSS trim_bit bit={floor(code/16)-2*floor(code/32)}
 xbit5 TRIM5 VDD VSS trim_bit bit={floor(code/32)-2*floor(code/64)}
 xbit6 TRIM6 VDD VSS trim_bit bit={floor(code/64)-2*floor(code/128)}
+xsel0 SEL0 VDD VSS trim_bit bit={floor(sel/1)-2*floor(sel/2)}
+xsel1 SEL1 VDD VSS trim_bit bit={floor(sel/2)-2*floor(sel/4)}
 .ends trim_drive
 
 .subckt trim_bit OUT VDD VSS bit=0

@@ -22,10 +22,10 @@ DRIFT_LIMIT = 0.1
 FIXTURE = """
 * supply and trim
 vsup vdd 0 {{vdd}}
-xtrim t0 t1 t2 t3 t4 t5 t6 vdd 0 trim_drive code={code}
+xtrim t0 t1 t2 t3 t4 t5 t6 s0 s1 vdd 0 trim_drive code={code} sel={sel}
 
 * IP with the loop opened, board, clock load and the second OTA's bias
-xdut xin xout clk t0 t1 t2 t3 t4 t5 t6 vdd 0 vssamp vforce vdet vrep pota2 pstv2 graxtal_forced
+xdut xin xout clk t0 t1 t2 t3 t4 t5 t6 s0 s1 vdd 0 vssamp vforce vdet vrep pota2 pstv2 graxtal_forced
 vtail vssamp 0 0
 xpads xin xout 0 board
 cclk clk 0 100f
@@ -34,13 +34,22 @@ vpstv2 pstv2 0 {{vdd - 1.1}}
 """
 
 
+def default_select(code):
+    """The benches' select for a code when none is given: SEL = 0 below code 64, SEL = 3 from it."""
+    return 0 if code < 64 else 3
+
+
+def fixture(code, sel=None):
+    return FIXTURE.format(code=code, sel=default_select(code) if sel is None else sel)
+
+
 def sweep_deck(code, low=-0.3, high=0.3, seconds=2e-3):
     """Tail current against the OTA's input offset with no signal, from a slow ramp of the offset.
     A DC sweep of the whole IP jumped at ss_cold to a false operating point, in which the bias
     resistor's voltage coefficient cut it off, so the ramp starts from one operating point and the
     circuit follows its own solution from there."""
     hold = 50e-6
-    return spice.deck_head(f"forced sweep at code {code}") + FIXTURE.format(code=code) + f"""
+    return spice.deck_head(f"forced sweep at code {code}") + fixture(code) + f"""
 voffset vforce vrep pwl(0 {low} {hold:.4e} {low} {hold + seconds:.4e} {high})
 .options gminsteps=0
 .control
@@ -147,7 +156,7 @@ def forced_deck(code, plateaus):
     offsets = [f"0 {plateaus[0][1]:.6f}", f"{PLATEAU_REST_S:.4e} {plateaus[0][1]:.6f}"]
     for (start, end), (_, offset) in zip(schedule(len(plateaus)), plateaus):
         offsets += [f"{start + RAMP_S:.4e} {offset:.6f}", f"{end:.4e} {offset:.6f}"]
-    return (spice.deck_head(f"forced drive at code {code}") + FIXTURE.format(code=code)
+    return (spice.deck_head(f"forced drive at code {code}") + fixture(code)
             + f"voffset vforce vrep pwl({' '.join(offsets)})\n"
             + drive(envelope, stop, "v(xin) v(xout) i(vmeter) i(vtail) v(vdet) v(vrep)",
                     "let detector = v(vdet) - v(vrep)\nwrdata forced.txt v(xin) v(xout) i(vmeter) i(vtail) detector"))
@@ -189,7 +198,7 @@ def measure_plateaus(folder, plateaus, share=0.4):
 
 def response_deck(code, offset):
     """Small-signal tail current per volt at the OTA's input, about the operating point at offset."""
-    return spice.deck_head(f"forced response at code {code}") + FIXTURE.format(code=code) + f"""
+    return spice.deck_head(f"forced response at code {code}") + fixture(code) + f"""
 voffset vforce vrep dc {offset:.6f} ac 1
 .options gminsteps=0
 .control
@@ -214,7 +223,7 @@ def read_response(folder):
 
 def small_signal_deck(code, offset):
     """Negative resistance and CL at the pins, small signal, with the tail held at offset."""
-    return spice.deck_head(f"small-signal negative resistance at code {code}") + FIXTURE.format(code=code) + f"""
+    return spice.deck_head(f"small-signal negative resistance at code {code}") + fixture(code) + f"""
 voffset vforce vrep dc {offset:.6f}
 iac xout drive dc 0 ac 1
 rac xout drive 1meg
@@ -259,8 +268,8 @@ def closed_deck(code, amps):
     envelope, stop = levels(amps, REST_S, LEVEL_S)
     return spice.deck_head(f"closed-loop drive at code {code}") + f"""
 vsup vdd 0 {{vdd}}
-xtrim t0 t1 t2 t3 t4 t5 t6 vdd 0 trim_drive code={code}
-xdut xin xout clk t0 t1 t2 t3 t4 t5 t6 vdd 0 vssamp graxtal_core
+xtrim t0 t1 t2 t3 t4 t5 t6 s0 s1 vdd 0 trim_drive code={code} sel={default_select(code)}
+xdut xin xout clk t0 t1 t2 t3 t4 t5 t6 s0 s1 vdd 0 vssamp graxtal_core
 vtail vssamp 0 0
 xpads xin xout 0 board
 cclk clk 0 100f

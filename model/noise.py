@@ -564,8 +564,8 @@ def amplifier_deck(header, vdd, tail_amps):
 {header.rstrip()}
 .include cells.spice
 vsup vdd 0 {vdd}
-xtrim t0 t1 t2 t3 t4 t5 t6 vdd 0 trim_drive code={CODE}
-xdut xin xout clk t0 t1 t2 t3 t4 t5 t6 vdd 0 vssamp vforce vdet vrep pota2 pstv2 graxtal_forced
+xtrim t0 t1 t2 t3 t4 t5 t6 s0 s1 vdd 0 trim_drive code={CODE} sel=0
+xdut xin xout clk t0 t1 t2 t3 t4 t5 t6 s0 s1 vdd 0 vssamp vforce vdet vrep pota2 pstv2 graxtal_forced
 vtail vssamp 0 0
 vforce vforce vrep dc 0
 ipota2 pota2 0 2u
