@@ -2,11 +2,12 @@
 .include xtal.spice
 .include ../spice/graxtal.spice
 .param code=127 apreset=0.55 tstop=100u
-.param c1est={8.5p + code*42f} ipreset={apreset*6.2832*25.016e6*c1est}
-.param tsave={tstop-24u}
 * The select follows the end of the range that the code names, so code 0 is the lowest CL
 * (SEL = 0) and code 127 the highest (SEL = 3), unless a row sets sel
 .param sel={code < 64 ? 0 : 3}
+* XIN's capacitance, 1.8 times CL, sets the motional current that gives apreset at XIN
+.param c1est={8.5p + code*45f + sel*4.31p} ipreset={apreset*6.2832*25.016e6*c1est}
+.param tsave={tstop-24u}
 
 * supply and trim
 vsup vdd 0 {vdd}

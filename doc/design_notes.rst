@@ -26,7 +26,7 @@ The OTA's tail (W = 16 um, one finger) and bleed devices gave only 75 to 80 % of
 Limiter in series with the starving device
 ------------------------------------------
 
-With the starving device on top and the limiter below it as a cascode, the start current was 200 uA instead of 500 uA, because the limiter's source sat below VDD by the starving device's drop while its reference diode sat on VDD. With the limiter on top, its triode drop in regulation cut the starving mirror from 100 to 43. The limiter is now on top, and the OTA's output diode sits behind one limiter finger, so that the 50-times copy in xo_amp sees the same drop. The start current is 464 uA at tt.
+With the starving device on top and the limiter below it as a cascode, the start current was 200 uA instead of 500 uA, because the limiter's source sat below VDD by the starving device's drop while its reference diode sat on VDD. With the limiter on top, its triode drop in regulation cut the starving mirror from 100 to 43. The limiter is now on top, and the OTA's output diode sits behind one limiter finger, so that the 50-times copy in xo_amp sees the same drop. The start current at tt is 563 uA at SEL = 0 and 1.98 mA at SEL = 3, from the operating point of the whole IP with no signal at code 127 (extracted core, schematic xo_boost).
 
 Set-point and loop transconductance
 -----------------------------------

@@ -4,8 +4,9 @@
 
 * local bias and input level
 * The pair's gates sit at half the bias node's level (VDD less the diode's V_SG), 0.19 V at
-* ss_cold and 0.41 V at ff_hot, so the tail keeps 0.33 V beyond saturation at 1.62 V and -40 C.
-xmbias bias bias VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ gm/ID 9, 4.6 uA
+* ss_cold and 0.41 V at ff_hot, so the tail keeps 0.21 V beyond saturation at 1.62 V and -40 C
+* (operating point of the whole IP with no signal, schematic buffer).
+xmbias bias bias VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 2.7 uA at ss_cold to 6.9 uA at ff_hot
 xrtop bias mean VSS sky130_fd_pr__res_high_po w=0.35 l=65 $ 65 kOhm
 xrbottom mean VSS VSS sky130_fd_pr__res_high_po w=0.35 l=65 $ 65 kOhm
 xcmean mean VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF, holds the reference gate against the tail's swing
@@ -18,7 +19,7 @@ xcouple XIN sense sky130_fd_pr__cap_mim_m3_1 w=17.2 l=17.2 $ 0.6 pF, passes 0.75
 xrsense sense mean VSS sky130_fd_pr__res_xhigh_po w=0.35 l=70 $ 0.51 MOhm, 0.41 us, about 0.9 MOhm seen from XIN
 
 * input pair
-xmtail tail bias VDD VDD sky130_fd_pr__pfet_01v8 w=15 l=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ 5 times the bias diode, 18 uA
+xmtail tail bias VDD VDD sky130_fd_pr__pfet_01v8 w=15 l=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ 5 times the bias diode, 9 to 28 uA
 xmp1 signal sense tail VDD sky130_fd_pr__pfet_01v8 w=48 l=0.3 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ gm/ID 15, 9 uA, 14 um2 for 2 mV of sigma
 xmp2 reference mean tail VDD sky130_fd_pr__pfet_01v8 w=48 l=0.3 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ gm/ID 15, 9 uA, 14 um2 for 2 mV of sigma
 xmn1 signal signal VSS VSS sky130_fd_pr__nfet_01v8 w=1.6 l=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ gm/ID 8, 12 uA
