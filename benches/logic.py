@@ -2,13 +2,14 @@
 # Trim search bench in Verilator
 
 import os
+import resource
 import sys
 import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from model import crystal, tables, trim  # noqa: E402
+from model import tables, trim  # noqa: E402
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot"]
 
@@ -23,50 +24,72 @@ def missing_coverage(decisions):
     return sorted(wanted - set(decisions))
 
 
+def missing_selects(selects):
+    """Selects that appear nowhere in selects."""
+    return sorted(set(range(trim.SELECTS)) - set(selects))
+
+
+def coverage_failures(corner, results):
+    """Checks and failures of one table's coverage: every bit kept and cleared, every select
+    chosen, and a search started from every select."""
+    gaps = []
+    missing = missing_coverage([decision for result in results for decision in result.decisions])
+    if missing:
+        gaps.append("no search had " + ", ".join(f"bit {bit} {'kept' if kept else 'cleared'}" for bit, kept in missing))
+    for what, selects in (("chose", [result.final_select for result in results]),
+                          ("started from", [result.start_select for result in results])):
+        absent = missing_selects(selects)
+        if absent:
+            gaps.append(f"no search {what} select {', '.join(map(str, absent))}")
+    for gap in gaps:
+        print(f"    FAILED {corner}: {gap}", flush=True)
+    return 3, len(gaps)
+
+
 def main():
     workdir = os.environ.get("SIGNOFF_DIR")
     if not workdir:
         sys.exit("logic.py: SIGNOFF_DIR is not set")
-    nominal = crystal.nominal_hz()
-    print(f"f_nom {nominal:.4f} Hz, target {trim.target_count(nominal)} reference cycles", flush=True)
 
-    checks, failures, searches = 0, 0, 0
+    checks, failures, searches, longest = 0, 0, 0, None
     started = time.monotonic()
     try:
-        for corner in CORNERS:
+        for index, corner in enumerate(CORNERS):
+            # Take the MSB crystals at another select on each table
             table = tables.read_table(table_path(corner))
-            crystals = trim.choose_crystals(table, nominal)
-            labels = dict((offset, label) for label, offset in crystals)
-            decisions = []
+            crystals = trim.choose_crystals(table, msb_select=index % trim.SELECTS)
+            print(f"{corner}: {len(crystals)} crystals", flush=True)
 
             # Report each search as it ends
             def report(result):
-                print(f"{corner:8s} {result.offset_ppm:+10.4f} ppm  final code {result.final_code:3d}  "
-                      f"residual {result.residual_ppm:+.3f} ppm  {labels[result.offset_ppm]}", flush=True)
+                print(f"{corner:8s} {result.crystal.label:52s} select {result.start_select} to "
+                      f"{result.final_select}, code {result.final_code:3d}, "
+                      f"residual {result.residual_ppm:+.3f} ppm, {result.search_ms:.2f} ms", flush=True)
                 for message in result.messages:
                     print(f"    FAILED {message}", flush=True)
 
-            results = trim.run_searches(table, [offset for _, offset in crystals], nominal,
-                                        workdir=workdir, progress=report)
+            results = trim.run_searches(table, crystals, workdir=workdir, progress=report)
             for result in results:
                 checks += result.checks
                 failures += result.failures
-                decisions += result.decisions
+                if longest is None or result.crystal_cycles > longest.crystal_cycles:
+                    longest = result
             searches += len(results)
 
-            # Check that every bit was both kept and cleared
-            checks += 1
-            missing = missing_coverage(decisions)
-            if missing:
-                failures += 1
-                words = ", ".join(f"bit {bit} {'kept' if kept else 'cleared'}" for bit, kept in missing)
-                print(f"    FAILED {corner}: no search had {words}", flush=True)
+            # Check what the table's searches covered
+            corner_checks, corner_failures = coverage_failures(corner, results)
+            checks += corner_checks
+            failures += corner_failures
     except (trim.TrimError, tables.TableError) as error:
         sys.exit(f"logic.py: {error}")
 
-    print(f"{searches} searches in {time.monotonic() - started:.1f} s")
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    print(f"{searches} searches in {time.monotonic() - started:.1f} s, {cpu:.1f} s of bench CPU")
+    print(f"longest search: {longest.crystal_cycles} crystal cycles, {longest.cycles} reference cycles "
+          f"({longest.crystal.label})")
     print(f"failures = {failures}")
     print(f"checks = {checks}")
+    print(f"search_ms = {longest.search_ms:.3f}")
 
 
 if __name__ == "__main__":

@@ -17,13 +17,16 @@ set tester_inputs [get_ports {start target[*]}]
 set tester_outputs [get_ports {busy done count[*] count_valid}]
 
 # Drivers and loads
-# Each trim bit drives the gate of one switch in each bank, 2^bit um wide at about 2 fF/um,
-# plus 10 fF of wire.
+# Each trim bit drives one switch gate in each bank, 2.7 * 2^bit um of width together. SEL0
+# drives 283 um (both banks' coarse switches and xo_boost's finger switch) and SEL1 579 um.
+# Gates are taken at 2 fF/um with 10 fF of wire.
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_4 -pin X [all_inputs]
 set_load 0.010 $tester_outputs
 for {set bit 0} {$bit < 7} {incr bit} {
-  set_load [expr {0.010 + 2 * (1 << $bit) * 0.002}] [get_ports "trim\[$bit\]"]
+  set_load [expr {0.010 + 2.7 * (1 << $bit) * 0.002}] [get_ports "trim\[$bit\]"]
 }
+set_load [expr {0.010 + 283 * 0.002}] [get_ports "sel\[0\]"]
+set_load [expr {0.010 + 579 * 0.002}] [get_ports "sel\[1\]"]
 
 # Derate cells and nets by 5 %
 set_timing_derate -early 0.95
@@ -42,9 +45,9 @@ set_output_delay {*}$ref_edge -max 6.0 $tester_outputs
 set_output_delay {*}$ref_edge -min 0.0 $tester_outputs
 
 # Give the banks half the reference period
-# TRIM only changes ahead of a settling wait, so the switches need not follow within a cycle.
-set_output_delay {*}$ref_edge -max 10.0 [get_ports {trim[*]}]
-set_output_delay {*}$ref_edge -min 0.0 [get_ports {trim[*]}]
+# TRIM and SEL only change ahead of a settling wait, so the switches need not follow within a cycle.
+set_output_delay {*}$ref_edge -max 10.0 [get_ports {trim[*] sel[*]}]
+set_output_delay {*}$ref_edge -min 0.0 [get_ports {trim[*] sel[*]}]
 
 # Bound the asynchronous reset
 # rst_n has no phase relation to either clock. It is given ref_clk only so that its paths are

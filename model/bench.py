@@ -2,12 +2,15 @@
 # Model of the oscillator at one corner, from transistor benches
 
 import math
+import resource
 import sys
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import measure  # noqa: E402
 from model import amplitude, crystal, forced, loop, spice, tables, trim  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -23,13 +26,37 @@ def bank_deck():
 
 
 def frequency_table(folder):
+    """CL in farads and frequency in Hz at every select and code, indexed [sel, code]."""
     spice.run("bank", bank_deck(), folder, ["bank.txt"])
     load = tables.read_bank(Path(folder, "bank.txt"))
     return load, crystal.loaded_hz(load)
 
 
+def drive_levels(pins, load):
+    """Drive level in uW at each select's highest-CL code for the steady pin amplitude, and the largest."""
+    load = np.asarray(load, dtype=float)
+    if load.shape != (trim.SELECTS, trim.CODES):
+        raise tables.TableError(f"drive levels need a CL of {trim.SELECTS} by {trim.CODES}, not {load.shape}")
+    drives = {f"drive_sel{select}_uw": 1e6 * float(crystal.drive_watts(pins, load[select][-1]))
+              for select in range(trim.SELECTS)}
+    drives["drive_uw"] = max(drives.values())
+    return drives
+
+
+def search_residuals(frequency, folder, binary=trim.BENCH_BINARY):
+    """Worst residual in ppm after the RTL's search on this corner's table, over the crystal
+    classes at -20, 0 and +20 ppm and the largest steps."""
+    results = trim.run_searches(frequency, trim.residual_crystals(frequency), binary=binary, workdir=folder)
+    for result in results:
+        print(f"crystal {result.crystal.label}: SEL {result.final_select}, code {result.final_code}, "
+              f"residual {result.residual_ppm:+.3f} ppm, {result.failures} of {result.checks} checks failed")
+    if any(result.failures for result in results):
+        raise trim.TrimError("the search logic disagreed with the reference search")
+    return max(abs(result.residual_ppm) for result in results)
+
+
 def describing_function(folder):
-    """The loop bench's characterisation at code 127, and the small-signal g at full and high tail."""
+    """The loop bench's characterisation at SEL = 3, code 127, and the small-signal g at full and high tail."""
     parts = loop.characterise(CODE, folder)
     law = parts["law"]
     print(f"g = {law.ratio0:.3f} at {law.amp0:.4f} V and {law.tail0 * 1e6:.1f} uA, alpha {law.alpha:.3f}, "
@@ -73,10 +100,12 @@ def main():
     folder = spice.run_folder()
     figures = {}
     try:
-        # Frequency against code
+        # Frequency against code, trim figures at SEL = 0
         load, frequency = frequency_table(folder)
-        figures.update(tables.trim_figures(frequency))
-        print(f"CL {1e12 * load[0]:.3f} to {1e12 * load[-1]:.3f} pF, {frequency[0]:.1f} to {frequency[-1]:.1f} Hz")
+        figures.update(tables.trim_figures(frequency[0]))
+        for select in range(len(load)):
+            print(f"SEL = {select}: CL {1e12 * load[select][0]:.3f} to {1e12 * load[select][-1]:.3f} pF, "
+                  f"{frequency[select][0]:.1f} to {frequency[select][-1]:.1f} Hz")
 
         # Steady amplitude of the model
         parts = describing_function(folder)
@@ -99,24 +128,17 @@ def main():
         margin, crossover = amplitude.phase_margin(hertz, gain)
         print(f"loop at code {CODE}: gain {gain[0].real:.2f}, margin {margin:.1f} deg")
         pins = np.array([p["pins"] / p["amp"] for p in parts["points"]]).mean() * amp
-        cl = np.array([p["cl"] for p in parts["points"]]).mean()
         figures["crossover_khz"] = crossover / 1e3
-        figures["drive_uw"] = 1e6 * float(crystal.drive_watts(pins, cl))
+        figures.update(drive_levels(pins, load))
         figures["start_ratio"] = parts["small"][0][1]
         figures["startup_ms"] = startup_ms(parts, amp, folder)
 
         # Trim search on this corner's table
-        nominal = crystal.nominal_hz()
-        offsets = sorted({round(offset, 6) for _, offset in trim.choose_crystals(frequency, nominal)
-                          if abs(offset) <= 20} | {-20.0, 0.0, 20.0})
-        results = trim.run_searches(frequency, offsets, nominal, workdir=folder)
-        for result in results:
-            print(f"crystal {result.offset_ppm:+.3f} ppm: code {result.final_code}, residual "
-                  f"{result.residual_ppm:+.3f} ppm, {result.failures} of {result.checks} checks failed")
-        if any(result.failures for result in results):
-            raise trim.TrimError("the search logic disagreed with the reference search")
-        figures["residual_ppm"] = max(abs(result.residual_ppm) for result in results)
-    except (spice.SimulationError, amplitude.ModelError, tables.TableError, trim.TrimError) as error:
+        before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+        figures["residual_ppm"] = search_residuals(frequency, folder)
+        print(f"searches took {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before:.1f} s of CPU")
+    except (spice.SimulationError, amplitude.ModelError, measure.MeasureError, tables.TableError,
+            trim.TrimError) as error:
         sys.exit(f"bench.py: {error}")
 
     for name, value in figures.items():

@@ -6,10 +6,18 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from model import forced, spice, tables  # noqa: E402
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from model import bench, crystal, forced, spice, tables, trim  # noqa: E402
 
 HERTZ = forced.DRIVE_HZ
+IDEAL_BENCH = ROOT / "tests" / "cases" / "ideal_trim_bench.py"
+
+
+def select_table(step_pf=2.4, span_pf=3.3):
+    """CL in farads rising by step_pf a select from 4.6 pF, and by span_pf over the codes."""
+    codes = np.arange(trim.CODES) / (trim.CODES - 1)
+    return 1e-12 * np.array([4.6 + step_pf * select + span_pf * codes for select in range(trim.SELECTS)])
 
 
 def test_offset_for_either_direction_of_the_ota():
@@ -126,3 +134,47 @@ def test_run_fails_when_a_deck_writes_no_output(tmp_path):
         spice.run("empty", deck, tmp_path, ["missing.txt"])
     with pytest.raises(spice.SimulationError):
         spice.run("broken", "* broken\nv1 a 0 1\nx1 a 0 nosuch\n.control\nop\n.endc\n.end\n", tmp_path)
+
+
+def test_drive_level_of_each_select():
+    print("drive levels at 0.5 V across the pins, CL 7.9 to 15.1 pF at code 127")
+    load = select_table()
+    drives = bench.drive_levels(0.5, load)
+    omega = 2 * np.pi * crystal.series_hz()
+    for select, top in enumerate((7.9, 10.3, 12.7, 15.1)):
+        expected = 1e6 * crystal.MOTIONAL_OHM / 2 * (omega * (crystal.SHUNT_F + 1e-12 * top) * 0.5) ** 2
+        assert drives[f"drive_sel{select}_uw"] == pytest.approx(expected, rel=1e-9)
+    assert drives["drive_sel3_uw"] == pytest.approx(4 * bench.drive_levels(0.25, load)["drive_sel3_uw"], rel=1e-9)
+    assert drives["drive_uw"] == drives["drive_sel3_uw"]
+    print("largest drive at select 0 when the selects come in the other order")
+    reversed_drives = bench.drive_levels(0.5, load[::-1])
+    assert reversed_drives["drive_uw"] == reversed_drives["drive_sel0_uw"] == drives["drive_sel3_uw"]
+    for garbled in (load[0], load[:3], load.T):
+        with pytest.raises(tables.TableError):
+            bench.drive_levels(0.5, garbled)
+
+
+def test_search_residuals_of_an_ideal_bench(tmp_path):
+    frequency = crystal.loaded_hz(select_table())
+    print("worst residual of the stand-in bench over the crystal classes and largest steps")
+    expected = 0
+    for entry in trim.residual_crystals(frequency):
+        search = trim.ideal_search(frequency, entry.offset_ppm, entry.target)
+        expected = max(expected, abs(trim.residual_ppm(frequency, *search.final, entry.offset_ppm, entry.nominal_hz)))
+    worst = bench.search_residuals(frequency, tmp_path, binary=IDEAL_BENCH)
+    assert worst == pytest.approx(expected, abs=1e-12)
+    assert 0.05 < worst < 1.0
+
+
+def test_search_residuals_refuse_a_wrong_search(tmp_path, monkeypatch):
+    frequency = crystal.loaded_hz(select_table())
+    print("stand-in bench whose searches end one code high")
+    monkeypatch.setenv("IDEAL_BENCH_FINAL_SHIFT", "1")
+    with pytest.raises(trim.TrimError):
+        bench.search_residuals(frequency, tmp_path, binary=IDEAL_BENCH)
+    print("missing bench, and a table of one select")
+    monkeypatch.delenv("IDEAL_BENCH_FINAL_SHIFT")
+    with pytest.raises(trim.TrimError):
+        bench.search_residuals(frequency, tmp_path, binary=tmp_path / "absent")
+    with pytest.raises(trim.TrimError):
+        bench.search_residuals(frequency[0], tmp_path, binary=IDEAL_BENCH)

@@ -23,13 +23,14 @@ using Time = unsigned __int128;
 constexpr long double kTicksPerSecond = 1e18L * 16777216.0L;
 constexpr uint64_t kTicksPerNanosecond = 16777216000000000ULL;
 
+constexpr int kSelects = 4;
 constexpr int kCodes = 128;
 constexpr long double kReferenceHz = 50e6L;
 constexpr long double kDisturbSeconds = 60e-6L;
 constexpr long double kDisturbPpm = -1000.0L;
 constexpr uint64_t kResetCycles = 16;
 constexpr uint64_t kIdleCycles = 16;
-// A search takes about 76 million reference cycles, so twice that means the logic hangs
+// A search takes about 78 million reference cycles, so twice that means the logic hangs
 constexpr uint64_t kSearchCycleLimit = 160000000;
 
 [[noreturn]] void fail(const std::string& message) {
@@ -45,6 +46,7 @@ Time ticks(long double seconds) {
   return static_cast<Time>(std::llroundl(seconds * 1e9L)) * kTicksPerNanosecond;
 }
 
+// Frequencies of every select and code, select by select
 std::vector<long double> read_table(const char* path) {
   std::ifstream file(path);
   if (!file) fail(std::string("cannot read the table ") + path);
@@ -61,15 +63,19 @@ std::vector<long double> read_table(const char* path) {
     }
     table.push_back(hertz);
   }
-  if (table.size() != kCodes) fail(std::string(path) + " does not hold 128 frequencies");
+  if (table.size() != kSelects * kCodes) fail(std::string(path) + " does not hold 512 frequencies");
   return table;
 }
 
+struct Crystal {
+  uint32_t target;
+  long double offset_ppm;
+};
+
 class Bench {
  public:
-  Bench(const std::vector<long double>& table, long double target)
+  explicit Bench(const std::vector<long double>& table)
       : table_(table), top_(std::make_unique<Vxo_trim>(&context_)) {
-    top_->target = static_cast<uint32_t>(target);
     reference_half_ = half_period(kReferenceHz);
     reference_next_ = reference_half_;
   }
@@ -78,7 +84,7 @@ class Bench {
 
   // Hold reset with both clocks running
   void reset(long double offset_ppm) {
-    set_crystal(offset_ppm, 0);
+    set_crystal(offset_ppm, 0, 0);
     top_->rst_n = 0;
     top_->start = 0;
     top_->eval();
@@ -88,43 +94,50 @@ class Bench {
   }
 
   // Run one search with the crystal offset_ppm off the table
-  void search(int index, long double offset_ppm) {
-    set_crystal(offset_ppm, top_->trim);
-    std::printf("search %d %.9Lf\n", index, offset_ppm);
+  void search(int index, const Crystal& crystal) {
+    top_->target = crystal.target;
+    set_crystal(crystal.offset_ppm, top_->sel, top_->trim);
+    std::printf("search %d %u %.9Lf\n", index, crystal.target, crystal.offset_ppm);
 
     top_->start = 0;
     run_cycles(kIdleCycles);
     top_->start = 1;
     uint64_t cycles = 0;
+    uint64_t first_edge = crystal_edges_;
     bool started = false;
     while (true) {
       step_to_reference_edge();
       ++cycles;
       if (top_->busy) started = true;
       if (top_->count_valid) {
-        std::printf("measure %u %lu\n", static_cast<unsigned>(top_->trim), static_cast<unsigned long>(top_->count));
+        std::printf("measure %u %u %lu\n", static_cast<unsigned>(top_->sel), static_cast<unsigned>(top_->trim),
+                    static_cast<unsigned long>(top_->count));
       }
-      if (top_->trim != code_) follow_code(top_->trim);
+      if (top_->sel != select_) std::printf("select %u %lu\n", static_cast<unsigned>(top_->sel),
+                                            static_cast<unsigned long>(cycles));
+      if (top_->sel != select_ || top_->trim != code_) follow(top_->sel, top_->trim);
       if (started && top_->done && !top_->busy) break;
       if (cycles > kSearchCycleLimit) fail("the search did not end");
     }
-    std::printf("final %u %lu\n", static_cast<unsigned>(top_->trim), static_cast<unsigned long>(cycles));
+    std::printf("final %u %u %lu %lu\n", static_cast<unsigned>(top_->sel), static_cast<unsigned>(top_->trim),
+                static_cast<unsigned long>(cycles), static_cast<unsigned long>(crystal_edges_ - first_edge));
     std::fflush(stdout);
     top_->start = 0;
   }
 
  private:
-  void set_crystal(long double offset_ppm, int code) {
+  void set_crystal(long double offset_ppm, int select, int code) {
     offset_ppm_ = offset_ppm;
-    follow_code(code);
+    follow(select, code);
   }
 
-  // Disturb the crystal after a code change
+  // Disturb the crystal after a select or code change
   // For 60 us the clock runs 1000 ppm slow and then loses one pulse, so a window
   // that opens too early is off by several counts.
-  void follow_code(int code) {
+  void follow(int select, int code) {
+    select_ = select;
     code_ = code;
-    long double hertz = table_[code] * (1.0L + 1e-6L * offset_ppm_);
+    long double hertz = table_[select * kCodes + code] * (1.0L + 1e-6L * offset_ppm_);
     steady_half_ = half_period(hertz);
     crystal_half_ = half_period(hertz * (1.0L + 1e-6L * kDisturbPpm));
     disturb_end_ = now_ + ticks(kDisturbSeconds);
@@ -180,6 +193,7 @@ class Bench {
       top_->xtal_clk = 0;
       crystal_fell_ = true;
     } else {
+      ++crystal_edges_;
       rise(top_->xtal_clk, crystal_fell_);
     }
   }
@@ -200,7 +214,9 @@ class Bench {
   VerilatedContext context_;
   std::unique_ptr<Vxo_trim> top_;
   long double offset_ppm_ = 0;
+  int select_ = 0;
   int code_ = 0;
+  uint64_t crystal_edges_ = 0;
   Time now_ = 0;
   Time reference_half_ = 0;
   Time reference_next_ = 0;
@@ -218,27 +234,27 @@ class Bench {
 }  // namespace
 
 int main(int argc, char** argv) {
-  if (argc < 4) fail("usage: xo_trim_bench TABLE TARGET OFFSET_PPM...");
+  if (argc < 4 || argc % 2 != 0) fail("usage: xo_trim_bench TABLE TARGET OFFSET_PPM [TARGET OFFSET_PPM]...");
   std::vector<long double> table = read_table(argv[1]);
 
-  char* end = nullptr;
-  long double target = std::strtold(argv[2], &end);
-  if (*end != '\0' || !(target >= 1) || target != std::floor(target) || target >= 67108864.0L) {
-    fail(std::string("not a target count: ") + argv[2]);
-  }
-
-  std::vector<long double> offsets;
-  for (int index = 3; index < argc; ++index) {
-    long double offset = std::strtold(argv[index], &end);
-    if (*end != '\0' || !std::isfinite(offset) || std::fabs(offset) > 1000.0L) {
-      fail(std::string("not a crystal offset in ppm: ") + argv[index]);
+  // Read a target count and a crystal offset for each search
+  std::vector<Crystal> crystals;
+  for (int index = 2; index < argc; index += 2) {
+    char* end = nullptr;
+    long double target = std::strtold(argv[index], &end);
+    if (*end != '\0' || !(target >= 1) || target != std::floor(target) || target >= 67108864.0L) {
+      fail(std::string("not a target count: ") + argv[index]);
     }
-    offsets.push_back(offset);
+    long double offset = std::strtold(argv[index + 1], &end);
+    if (*end != '\0' || !std::isfinite(offset) || std::fabs(offset) > 1000.0L) {
+      fail(std::string("not a crystal offset in ppm: ") + argv[index + 1]);
+    }
+    crystals.push_back({static_cast<uint32_t>(target), offset});
   }
 
-  Bench bench(table, target);
-  bench.reset(offsets.front());
-  for (size_t index = 0; index < offsets.size(); ++index) bench.search(static_cast<int>(index), offsets[index]);
-  std::printf("end %zu\n", offsets.size());
+  Bench bench(table);
+  bench.reset(crystals.front().offset_ppm);
+  for (size_t index = 0; index < crystals.size(); ++index) bench.search(static_cast<int>(index), crystals[index]);
+  std::printf("end %zu\n", crystals.size());
   return 0;
 }

@@ -12,6 +12,7 @@ module reset_tb;
   logic start = 1'b0;
   logic [CountWidth-1:0] target = 26'd8382518;
 
+  logic [1:0] sel;
   logic [6:0] trim;
   logic busy;
   logic done;
@@ -24,6 +25,7 @@ module reset_tb;
     .xtal_clk(xtal_clk),
     .start(start),
     .target(target),
+    .sel(sel),
     .trim(trim),
     .busy(busy),
     .done(done),
@@ -39,25 +41,28 @@ module reset_tb;
 
   // Count the output bits that are x or z
   task automatic check_outputs(input string when);
-    logic [CountWidth+10-1:0] outputs;
+    logic [CountWidth+12-1:0] outputs;
     int unknown;
-    outputs = {trim, busy, done, count, count_valid};
+    outputs = {sel, trim, busy, done, count, count_valid};
     unknown = 0;
     foreach (outputs[index]) begin
       if (outputs[index] === 1'bx || outputs[index] === 1'bz) unknown++;
     end
-    $display("%s: %0d of %0d output bits unknown (trim %b, busy %b, done %b, count_valid %b)",
-             when, unknown, $bits(outputs), trim, busy, done, count_valid);
+    $display("%s: %0d of %0d output bits unknown (sel %b, trim %b, busy %b, done %b, count_valid %b)",
+             when, unknown, $bits(outputs), sel, trim, busy, done, count_valid);
     unknown_outputs += unknown;
   endtask
 
-  // Hold reset, release it, then check again
+  // Hold reset, release it and start a search, checking each time
   initial begin
     repeat (20) @(posedge ref_clk);
     #3 check_outputs("in reset");
     rst_n = 1'b1;
     repeat (8) @(posedge ref_clk);
     #3 check_outputs("8 reference cycles after release");
+    start = 1'b1;
+    repeat (8) @(posedge ref_clk);
+    #3 check_outputs("8 reference cycles after a start");
     $display("unknown_outputs = %0d", unknown_outputs);
     $finish;
   end
