@@ -69,9 +69,9 @@ layout:
 # benches as fast as the schematics
 .PHONY: extracted
 extracted: layout
-	signoff extract signoff/core.toml xo_amp xo_det xo_ota
-	$(PYTHON) layout/merge_fingers.py build/merged build/extracted/xo_amp.spice build/extracted/xo_det.spice \
-	  build/extracted/xo_ota.spice
+	signoff extract signoff/core.toml xo_amp xo_boost xo_det xo_ota
+	$(PYTHON) layout/merge_fingers.py build/merged build/extracted/xo_amp.spice build/extracted/xo_boost.spice \
+	  build/extracted/xo_det.spice build/extracted/xo_ota.spice
 
 # Run every configuration whole and side by side; SIGNOFF FAIL and ERROR exit non-zero
 signoff:

@@ -167,3 +167,38 @@ CI time with the model
 ----------------------
 
 With the loop and model benches added, CI took 30.0 minutes on 8 cores. signoff starts a configuration's runs in the order of its rows, and the locked rows come first, so the top bench's code 0 runs, which take about 6.5 minutes each, started last and set the end of the run. That row now comes first among the project's rows, the forced plateaus of the loop and model benches are 10 us instead of 12 us, the model's closed-loop check has three levels instead of four, and the loop bench runs its three codes side by side. CI then took 26.7 minutes. At 8 us plateaus the detector's reading of the tail current had not settled and the gain margin at ss_cold read 7.9 dB against 12.1 dB at 12 us, so the plateaus were not cut further.
+
+Load select and the top load
+----------------------------
+
+The first coarse steps (4.31 pF on XIN and 5.39 pF on XOUT, with a fine unit of 46.1 fF) reached only 13.28 pF at SEL = 3, code 127 at ff_hot, because the MIM is low there and the added amplifier fingers raise the base CL, while a 12 pF crystal 20 ppm fast needs 13.45 pF. The fine unit is now 49.8 fF on XIN and 62.3 fF on XOUT and the coarse steps 4.34 and 5.43 pF, which gives 13.57 pF at ff_hot and 17.20 pF at ss_hot (bank bench, schematic banks, extracted core). With the larger unit, 1 um of switch a unit gave omega R_on C of 0.0105 to 0.0112 at ss_hot, so the switches are 1.2 um a unit on XIN and 1.5 um on XOUT (0.0085 to 0.0091 in a standalone AC run).
+
+Off-plate crests at 0.6 V
+-------------------------
+
+Three stacked keepers held an off plate's crest below VDD at 0.45 V of amplitude, but at 0.6 V, the specification's upper limit, the cycle-averaged balance of keeper current against switch leakage put the crest of an off coarse plate at 1.71 to 1.76 V at ss_cold, 1.62 to 1.70 V at ss_hot and 1.84 to 1.92 V at tt, above VDD. Every bit now has four stacked keepers, which give 1.45 to 1.52 V at ss_cold and 1.65 to 1.73 V at ff_hot at 0.6 V, with troughs of at least 0.18 V. At ff_hot the balance comes from a forced-plate transient averaged over 100 cycles at 0.1 ns steps (0.8 ns steps misjudged the plate currents by nanoamperes), and at ss_cold, where the leakage is in femtoamperes, from DC sweeps. The fourth keeper's lower plate level added off residue, which cost 0.27 ppm of range below mid-code, so the unit grew a further 1.7 %.
+
+Top bench preset at SEL = 3
+---------------------------
+
+The top bench preset the crystal's motional current from the code alone, as if C1 were that of SEL = 0. At SEL = 3 the transient started near 0.28 V instead of 0.55 V, and at ss_hot the loop was still at 1.08 mA and the envelope still rising at the end of the run (6.0 % spread, top bench, schematic xo_boost). The preset now adds 4.31 pF of C1 a select step, and the same run gives 0.445 V with a spread of 0.19 %.
+
+Supply current at SEL = 3
+-------------------------
+
+At SEL = 3, code 127 the regulated tail is 383 uA at tt (drive bench, 0.459 V), 1.42 times the class-C bound Gm_crit A / 2 at 15 pF, and the top bench draws 472 uA. Doubling the width of xo_boost's gain fingers, for a lower current density and a more exponential law, gave 474 uA and lowered XOUT's valley from 0.161 to 0.087 V (top bench at tt), so the fingers keep xo_amp's 6 um by 1 um.
+
+Trim search hung by a wrong select step
+---------------------------------------
+
+The first search with the load select stepped SEL in two states and ended its survey when SEL reached 3, so a select that never stepped up left the survey running for ever, and the bench reported a search that did not end instead of failed checks. Every select step now happens in the settle state, and the survey advances by the select that it aims at and ends when that reaches 3.
+
+Bank bench run time with four selects
+-------------------------------------
+
+Sweeping 512 settings doubled the bank bench's run, because the plain Newton step failed at every point before gmin stepping found it. The bench sets noopiter, which gives the same CL within 1e-8 pF, and runs in about 20 s at tt.
+
+Drawing xo_boost
+----------------
+
+The first drawing of xo_boost shorted SEL0 to SEL1 in LVS, because SEL1's metal3 track took a via2 at the height of the switch gates, right on SEL0's metal2 line there. SEL1 now joins its track in metal3 alone. The gain and switch rows sit at different source pitches (1.29 and 0.44 um), and one shared metal2 source bus put metal1 strips too close and merged via1 cuts, so each row has its own source bus and metal3 straps join them. Each select's rows were drawn by separate calls, which left gaps in the n+ and p+ implants between them, so the implants are filled over the whole block. The cell passes DRC in KLayout and Magic and LVS (signoff run signoff/core.toml), and its size parameters were also tried with other finger counts and switch widths against matching scratch schematics.

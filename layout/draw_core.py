@@ -101,66 +101,80 @@ HEAD = 0.49        # poly above the diffusion, holding the gate contact
 GATE_CUT = 0.24    # gate contact above the diffusion, 0.235 um from a p+ source
 BUS = 0.38         # metal2 bus height, wide enough to hold the via pads
 TAP_LOW, TAP_HIGH = 0.85, 1.14
+PAD = 0.1          # poly pad beyond each side of a short gate, which is too thin for its own contact
 
 
-def mos_row(canvas, kind, width, length, islands, reach=None, extend=None, gate_reach=None, tap=True, tie=True):
+def mos_row(canvas, kind, width, length, islands, reach=None, extend=None, gate_reach=None, tap=True, tie=True,
+            widths=None, tap_low=None):
     """Draw a row of gate fingers.
 
     islands is a list of diffusion islands, each a list [node, gate, node, ..., node] of
     net names. reach maps a source or drain net to the y (below the row) of its metal2
     bus, and extend to a y that its metal1 strips run down to without a bus. gate_reach
     maps a gate net to the height over the diffusion of a metal2 bus that joins its runs.
+    widths gives narrower islands their own width, aligned to the row's gate side, and
+    tap_low raises the tap to line it up with a neighbouring row.
     """
     reach, extend, gate_reach = reach or {}, extend or {}, gate_reach or {}
     implant = "nsdm" if kind == "n" else "psdm"
     body = "VSS" if kind == "n" else "VDD"
+    short = length < 0.27
+    pad = PAD if short else 0.0
     strips, gates, x = [], [], 0.0
-    for island in islands:
-        start = x
+    for island, island_width in zip(islands, widths or [width] * len(islands)):
+        start, base = x, width - island_width
         for index, net in enumerate(island):
             if index % 2 == 0:
                 neighbours = [island[k] for k in (index - 1, index + 1) if 0 <= k < len(island)]
-                strips.append({"net": net, "x": x + SD / 2, "tied": all(n == net for n in neighbours)})
+                strips.append({"net": net, "x": x + SD / 2, "tied": all(n == net for n in neighbours), "base": base})
                 x += SD
             else:
                 shorted = island[index - 1] == net == island[index + 1]
-                gates.append({"net": net, "x0": x, "x1": x + length, "dummy": shorted})
+                gates.append({"net": net, "x0": x, "x1": x + length, "dummy": shorted, "base": base})
                 x += length
-        canvas.rect("diff", start, 0, x, width)
+        canvas.rect("diff", start, base, x, width)
         x += ISLAND_GAP
     end = x - ISLAND_GAP
+    low = max([TAP_LOW] + [dy + 0.6 for dy in gate_reach.values()] + ([tap_low] if tap_low else []))
 
     # draw gates and their contacts
+    # Short gates of one net share a poly bar above the diffusion, so gates of different
+    # nets must sit on separate islands.
     canvas.rect(implant, -0.125, -0.125, end + 0.125, width + 0.125)
-    if length < 0.27:
-        raise ValueError("gate too short for a contact on its own poly")
+    for before, after in zip(gates, gates[1:]):
+        if short and before["net"] != after["net"] and after["x0"] - before["x1"] < SD + ISLAND_GAP:
+            raise ValueError(f"short gates {before['net']} and {after['net']} share an island")
     for gate in gates:
-        canvas.rect("poly", gate["x0"], -0.13, gate["x1"], width + HEAD)
+        canvas.rect("poly", gate["x0"], gate["base"] - 0.13, gate["x1"], width + HEAD)
         centre = (gate["x0"] + gate["x1"]) / 2
         canvas.rect("licon", centre - 0.085, width + GATE_CUT, centre + 0.085, width + GATE_CUT + 0.17)
         if not gate["dummy"]:
             canvas.rect("mcon", centre - 0.085, width + GATE_CUT, centre + 0.085, width + GATE_CUT + 0.17)
-    canvas.rect("npc", gates[0]["x0"] - 0.1, width + GATE_CUT - 0.1, gates[-1]["x1"] + 0.1, width + GATE_CUT + 0.27)
+    canvas.rect("npc", gates[0]["x0"] - 0.1 - pad, width + GATE_CUT - 0.1, gates[-1]["x1"] + 0.1 + pad,
+                width + GATE_CUT + 0.27)
 
     # contact sources and drains
-    # The outermost strips on the body net also run up to the tap strip.
+    # The outermost dummy strips on the body net also run up to the tap strip. A strip of a
+    # narrow island has one contact, and gets enough local interconnect and metal for their
+    # minimum areas.
     columns = []
     for strip in strips:
         cx = strip["x"]
-        licons = cuts(canvas, "licon", cx - 0.085, 0.06, cx + 0.085, width - 0.06, 0.17, 0.17)
-        low = min(y for _, y in licons) - 0.085
-        high = max(y for _, y in licons) + 0.085
-        canvas.rect("li", cx - 0.085, low - 0.08, cx + 0.085, width + GATE_CUT + 0.17 if strip["tied"] else high + 0.08)
-        mcons = cuts(canvas, "mcon", cx - 0.085, low, cx + 0.085, high, 0.17, 0.19)
+        licons = cuts(canvas, "licon", cx - 0.085, strip["base"] + 0.06, cx + 0.085, width - 0.06, 0.17, 0.17)
+        bottom_cut = min(y for _, y in licons) - 0.085
+        top_cut = max(y for _, y in licons) + 0.085
+        li_top = width + GATE_CUT + 0.17 if strip["tied"] else top_cut + 0.08
+        canvas.rect("li", cx - 0.085, min(bottom_cut - 0.08, li_top - 0.35), cx + 0.085, li_top)
+        mcons = cuts(canvas, "mcon", cx - 0.085, bottom_cut, cx + 0.085, top_cut, 0.17, 0.19)
         top = max(y for _, y in mcons) + 0.145
-        bottom = min(y for _, y in mcons) - 0.145
+        bottom = min(min(y for _, y in mcons) - 0.145, top - 0.33)
         if strip["net"] in reach:
             bottom = reach[strip["net"]] - 0.16
             via(canvas, cx, reach[strip["net"]], "m1", "m2")
         if strip["net"] in extend:
             bottom = extend[strip["net"]]
-        if tap and tie and strip in (strips[0], strips[-1]) and strip["net"] == body:
-            top = width + max([TAP_LOW] + [dy + 0.6 for dy in gate_reach.values()]) + 0.1
+        if tap and tie and strip["tied"] and strip in (strips[0], strips[-1]) and strip["net"] == body:
+            top = width + low + 0.1
         canvas.rect("m1", cx - 0.13, bottom, cx + 0.13, top)
         columns.append((strip["net"], cx))
 
@@ -173,15 +187,17 @@ def mos_row(canvas, kind, width, length, islands, reach=None, extend=None, gate_
         else:
             runs.append(dict(gate))
     for run in runs:
-        x0, x1 = run["x0"], run["x1"]
+        x0, x1 = run["x0"] - pad, run["x1"] + pad
         for strip in strips:
             if strip["tied"] and strip["net"] == run["net"] and abs(strip["x"] - x0) < SD:
                 x0 = strip["x"] - 0.085
             if strip["tied"] and strip["net"] == run["net"] and abs(strip["x"] - x1) < SD:
                 x1 = strip["x"] + 0.085
+        if short:
+            canvas.rect("poly", run["x0"] - pad, width + 0.1, run["x1"] + pad, width + HEAD)
         canvas.rect("li", x0, width + GATE_CUT, x1, width + GATE_CUT + 0.17)
         if not run["dummy"]:
-            canvas.rect("m1", run["x0"], width + GATE_CUT - 0.065, run["x1"], width + GATE_CUT + 0.235)
+            canvas.rect("m1", run["x0"] - pad, width + GATE_CUT - 0.065, run["x1"] + pad, width + GATE_CUT + 0.235)
 
     # add gate buses
     for net, dy in gate_reach.items():
@@ -199,7 +215,6 @@ def mos_row(canvas, kind, width, length, islands, reach=None, extend=None, gate_
         canvas.rect("m2", min(xs) - 0.16, y - BUS / 2, max(xs) + 0.16, y + BUS / 2)
 
     # add the well or substrate tap
-    low = max([TAP_LOW] + [dy + 0.6 for dy in gate_reach.values()])
     high = low + TAP_HIGH - TAP_LOW
     if tap:
         canvas.rect("tap", 0, width + low, end, width + high)
@@ -490,10 +505,290 @@ def draw_ota(library):
     return cell
 
 
+# xo_boost sizes, as in spice/xo_boost.spice
+BOOST_GROUPS = (
+    {"gain": 3, "switch": 8, "limit": 38, "starve": 38},
+    {"gain": 7, "switch": 19, "limit": 88, "starve": 88},
+)
+GAIN_WIDTH, GAIN_LENGTH = 6.0, 1.0
+SWITCH_WIDTH, SWITCH_LENGTH = 5.0, 0.15
+LIMIT_WIDTH, STARVE_WIDTH, STACK_LENGTH = 4.5, 4.0, 0.5
+PASS_WIDTH, KEEPER_WIDTH, SELECT_LENGTH = 1.0, 0.42, 0.15
+SELECT_GAP = 2.9   # PMOS to NMOS row of a select's pass gates
+TRACK_PITCH = 0.85
+
+
+def fingers(outer, gate, inner, count):
+    """An island of count gates on strips that alternate between outer and inner."""
+    island = [outer]
+    for index in range(count):
+        island += [gate, inner if index % 2 == 0 else outer]
+    return island
+
+
+def span(island, length):
+    return (len(island) + 1) // 2 * SD + len(island) // 2 * length
+
+
+def fill_implants(canvas, kind, width, start, end, tap):
+    """Cover the implant gaps between rows drawn one select at a time."""
+    canvas.rect("nsdm" if kind == "n" else "psdm", start - 0.125, -0.125, end + 0.125, width + 0.125)
+    canvas.rect("psdm" if kind == "n" else "nsdm", start - 0.125, tap[0] - 0.125, end + 0.125, tap[1] + 0.125)
+
+
+def draw_select(canvas, group):
+    """Draw one select's pass gates, pull-ups and inverter, PMOS above and NMOS mirrored below.
+
+    Strips of one net line up in the two rows and join straight across the gap. Returns the
+    block's width, its tap heights, its select gate contacts and the places where its nets
+    leave it on metal2.
+    """
+    sel, selb, limit, starve = f"SEL{group}", f"sel{group}b", f"limit{group}", f"starve{group}"
+    gap = SELECT_GAP
+
+    # place PMOS row
+    upper = {"VDD": -0.55, "PLIM": -0.55, starve: -1.15, limit: -1.75}
+    islands = [[limit, sel, "VDD", sel, starve], ["VDD", sel, selb], [limit, selb, "PLIM"], ["PSTV", selb, starve]]
+    prow = mos_row(canvas, "p", PASS_WIDTH, SELECT_LENGTH, islands, reach=upper,
+                   extend={selb: -gap / 2, "PSTV": -gap + 0.55}, tie=False,
+                   widths=[KEEPER_WIDTH, KEEPER_WIDTH, PASS_WIDTH, PASS_WIDTH])
+    canvas.rect("nwell", -0.18, -0.18, prow["end"] + 0.18, PASS_WIDTH + TAP_HIGH + 0.18)
+
+    # place NMOS row under the PMOS strips of the same nets
+    lower_x = span(islands[0], SELECT_LENGTH) + ISLAND_GAP
+    meet = {net: -(gap + y - 0.12) for net, y in upper.items() if net != "VDD"}
+    meet[selb] = -gap / 2
+    nrow = mos_row(canvas.at(lower_x, -gap, flip=True), "n", PASS_WIDTH, SELECT_LENGTH,
+                   [["VSS", sel, selb], [limit, sel, "PLIM"], ["PSTV", sel, starve]],
+                   reach={"VSS": -0.55, "PSTV": -0.55}, extend=meet, tie=False,
+                   widths=[KEEPER_WIDTH, PASS_WIDTH, PASS_WIDTH])
+
+    # tie PMOS tap and pull-up sources to the strap on the left
+    ptap_y = PASS_WIDTH + TAP_LOW + 0.145
+    wire(canvas, "m1", [(-0.6, ptap_y), (0.5, ptap_y)], 0.29)
+    wire(canvas, "m2", [(-0.6, -0.55), (column(prow, "VDD"), -0.55)], BUS)
+    via(canvas, -0.6, -0.55, "m1", "m2")
+
+    # tie NMOS tap and inverter source through a jog on the left
+    ntap_y = -gap - PASS_WIDTH - TAP_LOW - 0.145
+    jog = lower_x - 0.44
+    wire(canvas, "m1", [(jog - 0.16, ntap_y), (lower_x + 0.5, ntap_y)], 0.29)
+    wire(canvas, "m2", [(lower_x + column(nrow, "VSS"), -gap + 0.55), (jog, -gap + 0.55), (jog, ntap_y)], 0.28)
+    via(canvas, jog, ntap_y, "m1", "m2")
+
+    # route inverter output over the PMOS row to its pass gates
+    bar_y = PASS_WIDTH + GATE_CUT + 0.085
+    selb_x = column(prow, selb)
+    run = [run for run in prow["runs"] if run["net"] == selb][0]
+    target = (run["x0"] + run["x1"]) / 2
+    via(canvas, selb_x, 0.2, "m1", "m2")
+    wire(canvas, "m2", [(selb_x, 0.2), (selb_x, bar_y), (target, bar_y)], 0.28)
+    via(canvas, target, bar_y, "m1", "m2")
+
+    # bring select gates up to metal2
+    run = [run for run in prow["runs"] if run["net"] == sel][0]
+    upper_gate = (run["x0"] + run["x1"]) / 2, bar_y
+    via(canvas, *upper_gate, "m1", "m2")
+    run = nrow["runs"][0]
+    lower_gate = lower_x + run["x1"] - 0.075, -gap - PASS_WIDTH - GATE_CUT - 0.085
+    via(canvas, *lower_gate, "m1", "m2")
+    return {
+        "end": prow["end"], "ptap": ptap_y, "ntap": ntap_y, "lower_x": lower_x,
+        "upper_gate": upper_gate, "lower_gate": lower_gate,
+        "exits": {"PLIM": (column(prow, "PLIM"), -0.55), starve: (column(prow, starve, 1), -1.15),
+                  limit: (column(prow, limit, 1), -1.75), "PSTV": (lower_x + column(nrow, "PSTV"), -gap + 0.55)},
+    }
+
+
+# xo_boost
+def draw_boost(library):
+    cell = library.new_cell("xo_boost")
+    top = Canvas(cell)
+    groups = range(len(BOOST_GROUPS))
+
+    # place pass gates of select 1 above those of select 0
+    # The switch gates line up with select 0's NMOS gates, unless longer fingers push them lower.
+    gain_y = -0.6
+    height = SELECT_GAP + 2 * (PASS_WIDTH + TAP_HIGH) + 0.125 + 0.18
+    select_y = {0: gain_y - 4.0}
+    select_y[1] = select_y[0] + height + 0.6
+    switch_y = min(gain_y - 2.9, select_y[0] - SELECT_GAP - PASS_WIDTH + SWITCH_WIDTH)
+    selects = {group: draw_select(top.at(0, select_y[group]), group) for group in groups}
+    tracks = ["SEL0", "SEL1", "PLIM", "PSTV", "limit1", "limit0", "starve1", "starve0"]
+    track_x = {net: selects[0]["end"] + 0.9 + TRACK_PITCH * index for index, net in enumerate(tracks)}
+
+    # place gain and switch rows
+    # Both rows of a select start at the same x, so the selects' source buses stay apart.
+    # The gain and switch sources have buses of their own, because strips at two pitches
+    # would meet on a shared one.
+    strap = max(track_x.values()) + 0.9
+    dummy = ["VSS", "VSS", "VSS"]
+    offset = span(dummy, GAIN_LENGTH) + ISLAND_GAP
+    x = strap + 0.9 + offset
+    gains, switches = [], []
+    for group in groups:
+        sizes, source = BOOST_GROUPS[group], f"source{group}"
+        gain = fingers(source, "XIN", "XOUT", sizes["gain"])
+        if group:
+            gain = gain[::-1]
+        islands = ([dummy] if group == 0 else []) + [gain] + ([dummy] if group == groups[-1] else [])
+        origin = x - offset if group == 0 else x
+        gains.append((origin, mos_row(top.at(origin, gain_y), "n", GAIN_WIDTH, GAIN_LENGTH, islands,
+                                      reach={"XOUT": -1.15, source: -0.55})))
+        switch = fingers("VSS", f"SEL{group}", source, sizes["switch"])
+        switches.append((x, mos_row(top.at(x, switch_y, flip=True), "n", SWITCH_WIDTH, SWITCH_LENGTH, [switch],
+                                    reach={"VSS": -0.55, source: -1.15}, tie=False)))
+        x += max(span(gain, GAIN_LENGTH), span(switch, SWITCH_LENGTH)) + ISLAND_GAP
+    gain_end = gains[-1][0] + gains[-1][1]["end"]
+
+    # join sources, gates and taps of the selects
+    # Metal3 straps join the two source buses of a select across the XOUT bus.
+    for group in groups:
+        xs = [origin + cx for origin, row in (gains[group], switches[group])
+              for name, cx in row["columns"] if name == f"source{group}"]
+        for y in (gain_y - 0.55, switch_y + 1.15):
+            wire(top, "m2", [(min(xs), y), (max(xs), y)], BUS)
+        count = int(max(xs) - min(xs) - 0.6) + 1
+        for index in range(count):
+            cx = (min(xs) + max(xs)) / 2 + index - (count - 1) / 2
+            wire(top, "m3", [(cx, gain_y - 0.55), (cx, switch_y + 1.15)], 0.5)
+            via(top, cx, gain_y - 0.55, "m2", "m3")
+            via(top, cx, switch_y + 1.15, "m2", "m3")
+    for row_y, rows, width, flip in ((gain_y, gains, GAIN_WIDTH, False), (switch_y, switches, SWITCH_WIDTH, True)):
+        fill_implants(top.at(0, row_y, flip=flip), "n", width, rows[0][0], rows[-1][0] + rows[-1][1]["end"],
+                      rows[0][1]["tap"])
+    xin_y = gain_y + GAIN_WIDTH + GATE_CUT + 0.085
+    runs = [(origin + run["x0"], origin + run["x1"]) for origin, row in gains for run in row["runs"] if run["net"] == "XIN"]
+    wire(top, "m1", [(runs[0][0], xin_y), (runs[-1][1], xin_y)], 0.3)
+    gain_tap = gain_y + GAIN_WIDTH + TAP_LOW + 0.145
+    switch_tap = switch_y - SWITCH_WIDTH - TAP_LOW - 0.145
+    switch_end = switches[-1][0] + switches[-1][1]["end"]
+    wire(top, "m1", [(strap, gain_tap), (gain_end, gain_tap)], 0.29)
+    wire(top, "m1", [(strap, gain_tap), (strap, switch_tap)], 0.3)
+    wire(top, "m1", [(strap, switch_tap), (switch_end, switch_tap)], 0.29)
+    wire(top, "m2", [(strap, switch_y + 0.55), (switch_end, switch_y + 0.55)], BUS)
+    via(top, strap, switch_y + 0.55, "m1", "m2")
+
+    # place limiter and starving rows, one pair of calls for each select
+    # The starving rows are mirrored under the limiter rows and share their stack buses, and
+    # every select's gate bus sits on its own height so that it can pass over the others.
+    pair_x = gain_end + 2.0
+    dummy = ["VDD", "VDD", "VDD"]
+    offset = span(dummy, STACK_LENGTH) + ISLAND_GAP
+    rise = 0.95 + 0.6 * groups[-1] + 0.6
+    x = pair_x + offset
+    limiters, starvers = [], []
+    for group in groups:
+        sizes, stack = BOOST_GROUPS[group], f"stack{group}"
+        limit = fingers("VDD", f"limit{group}", stack, sizes["limit"])
+        starve = fingers(stack, f"starve{group}", "XOUT", sizes["starve"])
+        origin = x - offset if group == 0 else x
+        sides = ([dummy] if group == 0 else [], [dummy] if group == groups[-1] else [])
+        limiters.append((origin, mos_row(top.at(origin, 0), "p", LIMIT_WIDTH, STACK_LENGTH, sides[0] + [limit] + sides[1],
+                                         reach={"VDD": -0.55, stack: -1.15}, gate_reach={f"limit{group}": 0.95 + 0.6 * group},
+                                         tap_low=rise)))
+        starvers.append((origin, mos_row(top.at(origin, -2.3, flip=True), "p", STARVE_WIDTH, STACK_LENGTH,
+                                         sides[0] + [starve] + sides[1], reach={"XOUT": -0.55, stack: -1.15},
+                                         gate_reach={f"starve{group}": 0.95 + 0.6 * group}, tap_low=rise)))
+        x += max(span(limit, STACK_LENGTH), span(starve, STACK_LENGTH)) + ISLAND_GAP
+    pair_end = max(origin + row["end"] for origin, row in limiters + starvers)
+    for row_y, rows, width, flip in ((0, limiters, LIMIT_WIDTH, False), (-2.3, starvers, STARVE_WIDTH, True)):
+        fill_implants(top.at(0, row_y, flip=flip), "p", width, rows[0][0], rows[-1][0] + rows[-1][1]["end"],
+                      rows[0][1]["tap"])
+
+    # tie wells and taps to VDD
+    right = pair_end + 0.6
+    upper_tap = LIMIT_WIDTH + rise + 0.145
+    lower_tap = -2.3 - STARVE_WIDTH - rise - 0.145
+    top.rect("nwell", pair_x - 1.0, lower_tap - 0.145 - 0.18, right + 0.4, upper_tap + 0.145 + 0.18)
+    for cx in (pair_x - 0.6, right):
+        wire(top, "m1", [(cx, upper_tap), (cx, lower_tap)], 0.3)
+        via(top, cx, -0.55, "m1", "m2")
+    wire(top, "m2", [(pair_x - 0.6, -0.55), (right, -0.55)], BUS)
+    wire(top, "m1", [(pair_x - 0.6, upper_tap), (right, upper_tap)], 0.29)
+    wire(top, "m1", [(pair_x - 0.6, lower_tap), (right, lower_tap)], 0.29)
+
+    # route XOUT from the gain drains along the starving rows
+    xs = [origin + cx for origin, row in gains + starvers for name, cx in row["columns"] if name == "XOUT"]
+    wire(top, "m2", [(min(xs), -1.75), (max(xs), -1.75)], BUS)
+
+    # run gate buses left to the tracks
+    lines = {}
+    for group in groups:
+        for (origin, row), net, y in ((limiters[group], f"limit{group}", LIMIT_WIDTH + 0.95 + 0.6 * group),
+                                      (starvers[group], f"starve{group}", -2.3 - STARVE_WIDTH - 0.95 - 0.6 * group)):
+            run = [run for run in row["runs"] if run["net"] == net][0]
+            wire(top, "m2", [(origin + (run["x0"] + run["x1"]) / 2, y), (track_x[net], y)], BUS)
+            lines[net] = y
+
+    # join VDD of the selects and carry it to the pair
+    wire(top, "m1", [(-0.6, select_y[0] - 0.55), (-0.6, upper_tap)], 0.3)
+    wire(top, "m2", [(-0.6, upper_tap), (pair_x - 0.6, upper_tap)], 0.28)
+    via(top, -0.6, upper_tap, "m1", "m2")
+    via(top, pair_x - 0.6, upper_tap, "m1", "m2")
+
+    # tie select NMOS taps to the switch block's strap
+    for group in groups:
+        block = selects[group]
+        wire(top, "m1", [(block["lower_x"], select_y[group] + block["ntap"]), (strap, select_y[group] + block["ntap"])], 0.29)
+
+    # route select outputs and inputs on metal3 tracks
+    # Each track is a metal3 column and every run to it is metal2, so the runs cross freely.
+    ends = {net: set() for net in tracks}
+    joins = {net: set() for net in tracks}
+    for group in groups:
+        block, y = selects[group], select_y[group]
+        for net, (cx, level) in block["exits"].items():
+            wire(top, "m2", [(cx, y + level), (track_x[net], y + level)], BUS)
+            ends[net].add(y + level)
+        gate_x, gate_y = block["upper_gate"]
+        wire(top, "m2", [(gate_x, y + gate_y), (gate_x, y + block["ptap"]), (track_x[f"SEL{group}"], y + block["ptap"])], 0.28)
+        ends[f"SEL{group}"].add(y + block["ptap"])
+        gate_x, gate_y = block["lower_gate"]
+        wire(top, "m2", [(gate_x, y + gate_y), (track_x[f"SEL{group}"], y + gate_y)], 0.28)
+        ends[f"SEL{group}"].add(y + gate_y)
+    for net, y in lines.items():
+        ends[net].add(y)
+
+    # feed SEL0 on metal2 and SEL1 on metal3 from the switch gates
+    # SEL1's track sits right of SEL0's, and no track right of it reaches the switch gates'
+    # height, so its metal3 run meets no other track.
+    sel_y = switch_y - SWITCH_WIDTH - GATE_CUT - 0.085
+    sel_x = [switches[group][0] + switches[group][1]["runs"][0]["x0"] + 0.075 for group in groups]
+    wire(top, "m2", [(track_x["SEL0"], sel_y), (sel_x[0], sel_y)], 0.28)
+    via(top, sel_x[0], sel_y, "m1", "m2")
+    ends["SEL0"].add(sel_y)
+    via(top, sel_x[1], sel_y, "m1", "m3")
+    wire(top, "m3", [(sel_x[1], sel_y), (track_x["SEL1"], sel_y)], 0.3)
+    joins["SEL1"].add(sel_y)
+    for net, ys in ends.items():
+        reach = ys | joins[net]
+        wire(top, "m3", [(track_x[net], min(reach)), (track_x[net], max(reach))], 0.3)
+        for y in sorted(ys):
+            via(top, track_x[net], y, "m2", "m3")
+
+    # label ports
+    top.label("m1", "VDD", pair_x + 1.0, upper_tap)
+    top.label("m1", "VSS", strap + 1.5, gain_tap)
+    top.label("m1", "XIN", runs[0][0] + 0.5, xin_y)
+    top.label("m2", "XOUT", pair_x - 1.5, -1.75)
+    top.label("m3", "PLIM", track_x["PLIM"], (min(ends["PLIM"]) + max(ends["PLIM"])) / 2)
+    top.label("m3", "PSTV", track_x["PSTV"], (min(ends["PSTV"]) + max(ends["PSTV"])) / 2)
+    top.label("m1", "SEL0", sel_x[0], sel_y)
+    top.label("m1", "SEL1", sel_x[1] + 0.5, sel_y)
+    return cell
+
+
 def main():
+    cells = {"xo_amp": draw_amp, "xo_boost": draw_boost, "xo_det": draw_det, "xo_ota": draw_ota}
     out = Path(sys.argv[1] if len(sys.argv) > 1 else "build/gds")
+    names = sys.argv[2:] or list(cells)
+    unknown = set(names) - set(cells)
+    if unknown:
+        sys.exit(f"draw_core.py: no cell {', '.join(sorted(unknown))}")
     out.mkdir(parents=True, exist_ok=True)
-    for name, draw in (("xo_amp", draw_amp), ("xo_det", draw_det), ("xo_ota", draw_ota)):
+    for name in names:
+        draw = cells[name]
         library = gdstk.Library(unit=1e-6, precision=1e-9)
         draw(library)
         library.write_gds(out / f"{name}.gds")

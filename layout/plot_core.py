@@ -32,5 +32,5 @@ def plot(gds, png, width=900):
 
 if __name__ == "__main__":
     folder, target = Path(sys.argv[1]), Path(sys.argv[2])
-    for name in sys.argv[3:] or ["xo_amp", "xo_det", "xo_ota"]:
+    for name in sys.argv[3:] or ["xo_amp", "xo_boost", "xo_det", "xo_ota"]:
         plot(folder / f"{name}.gds", target / f"layout_{name}.png")
