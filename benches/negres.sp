@@ -20,13 +20,16 @@ iac xout drive dc 0 ac 1
 rac xout drive 1meg
 vmeter drive xin 0
 
-* Find the operating point by source stepping. Gmin stepping once landed on a solution with
-* XIN near -1.3 kV at ss_cold, where the resistors' voltage coefficient had cut them off.
-.options gminsteps=0
+* Find the operating point by spice3 gmin stepping without a first plain Newton step. Source
+* stepping failed inside the AC analysis at ss_cold at some selects and mismatch samples, and
+* the fallback left XIN and XOUT 0.7 V apart, which no DC solution can be, because only the
+* bias resistor joins them.
+.options gminsteps=5 noopiter
 
-* With no signal the detector reads zero amplitude, so this is the loop's start state.
 .control
 op
+let dc_gap_v = abs(v(xin) - v(xout))
+print dc_gap_v
 ac lin 1 25.016e6 25.016e6
 let z = (v(xin) - v(xout))/i(vmeter)
 let rneg_ohm = -real(z)

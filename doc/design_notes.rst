@@ -202,3 +202,13 @@ Drawing xo_boost
 ----------------
 
 The first drawing of xo_boost shorted SEL0 to SEL1 in LVS, because SEL1's metal3 track took a via2 at the height of the switch gates, right on SEL0's metal2 line there. SEL1 now joins its track in metal3 alone. The gain and switch rows sit at different source pitches (1.29 and 0.44 um), and one shared metal2 source bus put metal1 strips too close and merged via1 cuts, so each row has its own source bus and metal3 straps join them. Each select's rows were drawn by separate calls, which left gaps in the n+ and p+ implants between them, so the implants are filled over the whole block. The cell passes DRC in KLayout and Magic and LVS (signoff run signoff/core.toml), and its size parameters were also tried with other finger counts and switch widths against matching scratch schematics.
+
+Start margin at SEL = 0
+-----------------------
+
+The larger fine unit that the select's range and overlap need raised CL at SEL = 0, code 127 from 8.58 to 9.47 pF at ss_hot, and the off groups of xo_boost add about 0.085 pF, so the start ratio there fell from 4.04 to 3.45 (negres bench). Raising the limiter's reference from 12 to 17 uA brought it to 3.78, but the top bench at tt, SEL = 3, code 127 then drew 496.8 uA against 472 uA, because the limiter's lower triode drop in regulation moved the stage's operating point, so the reference stays at 12 uA. SEL = 0 keeps 3.45 at ss_hot, above the specification's 3, and rows of the project's own hold the ratio at every select and over mismatch at SEL = 0.
+
+False operating point in the negres bench
+-----------------------------------------
+
+At ss_cold the AC analysis of the negres bench recomputed its operating point by source stepping, which failed at some selects and mismatch samples, and the fallback left XOUT at 1.56 V and XIN at 0.88 V, a state that no DC solution can have, because only the bias resistor joins them. The ratio then read -0.49 to -1.10 with CL of 13 to 25 pF. The bench now uses spice3 gmin stepping without the first plain Newton step, prints XIN less XOUT at its operating point, and rows of the project's own fail when that gap exceeds 50 mV.

@@ -2,7 +2,7 @@
 .subckt xo_amp XIN XOUT PSTV PLIM VDD VSS
 
 * gain device, long and narrow enough that XOUT's valley stays above 50 mV at code 0
-* gm about 2 mS at its start current (494 uA at ss_hot), start ratio 4.04 at ss_hot at SEL = 0, code 127
+* gm about 2 mS at its start current (494 uA at ss_hot), start ratio 3.45 at ss_hot at SEL = 0, code 127
 xgain XOUT XIN VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=1 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
 
 * limiter diode, fed 12 uA by xo_bias, gm/ID 9

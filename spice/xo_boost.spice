@@ -4,7 +4,8 @@
 * Each select bit adds a copy of xo_amp's stage: gain fingers, limiter fingers and starving
 * fingers at xo_amp's ratios, so the added copy runs at the same current density and gm/ID.
 * SEL = 1, 2 and 3 give 1.75, 2.75 and 3.5 times xo_amp's stage against 1.5, 2.2 and 3.1 times
-* its critical transconductance, for a start ratio of 4 or more at ss_hot at every select.
+* its critical transconductance. The start ratio at ss_hot and code 127 is 3.45, 3.9, 4.3 and 4.06
+* at SEL = 0 to 3 (negres bench), and the limiter's 12 uA reference is the same at every select.
 
 * select inverters
 xinv0p sel0b SEL0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; drives switch gates only
