@@ -251,7 +251,7 @@ The unit-array banks, the AC-coupled clock buffer and the bias that passes curre
    * - R5
      - The keepers only source current, so the switch's leakage pumps an off plate up until its trough sits on them. Averaged over a cycle at 0.49 V of amplitude, the crest reached 2.15 V at ff_hot and 1.82 V at ss_cold, above VDD at every corner and 0.17 V beyond the 1.98 V supply across the switch's thin oxide.
      - Serious
-     - Three stacked keepers hold the trough three diode drops below VDD. The same balance gives crests of 1.84 V at ff_hot, 1.53 V at ss_cold and at most VDD at every corner and crossing at 0.49 V, with troughs of at least 0.35 V. The largest step moved by less than 0.01 ppm.
+     - Three stacked keepers hold the trough three diode drops below VDD. The same balance gives crests of 1.84 V at ff_hot, 1.53 V at ss_cold and at most VDD at every corner and crossing at 0.49 V, with troughs of at least 0.35 V. The largest step moved by less than 0.01 ppm. With the load select every bit has four keepers, because three let the crest of an off plate pass VDD at 0.6 V of amplitude (doc/design_notes.rst, "Off-plate crests at 0.6 V").
      - bank rows at every corner; doc/design_notes.rst
    * - R6
      - Leakage discharges a pumped plate only over seconds, and ngspice's default gmin of 1e-12 S sets an off plate's operating point at -40 C (0.39 V against 0.86 V with two keepers). The off residue of a unit moves by about 0.06 fF, about 0.3 ppm at code 0.
@@ -413,3 +413,118 @@ The crystal's new specified load, the trim search logic and the model's loop ben
      - Note
      - None.
      - CI time in the README's run caption
+
+Review of the signed-off design and of the load select
+------------------------------------------------------
+
+The signed-off design was run outside CI (the negres bench with capacitance added at both pins at every corner), and the plan for the work beyond the specification was reviewed against the specification in the same way. N2 and N6 belong to the low-jitter clock path and to the enable and ready flag, which are not built yet, so they stay open there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - The banks reached 4.6 to 7.7 pF at tt, so only a crystal specified near 6 pF could be trimmed, and with 8 pF more on XIN and 10 pF more on XOUT the start ratio fell to 2.01 at ss_hot (13.1 pF).
+     - Serious
+     - A 2-bit load select SEL[1:0] adds 4.34 pF on XIN and 5.43 pF on XOUT a step, and xo_boost switches in 1.75, 2.75 or 3.5 times xo_amp's stage with it. CL at SEL = 3, code 127 is 13.57 to 17.20 pF over the corners, and the start ratio there is 4.06 at ss_hot (negres bench, schematic xo_boost) and 4.04 with xo_boost extracted.
+     - negres, negres_mismatch and bank_cl_top at SEL = 3; residual for crystals specified at 6, 8, 10 and 12 pF
+   * - M3
+     - MODEL_M3_CASE
+     - Serious
+     - MODEL_M3_FIX
+     - loop_pm, loop_gain_margin, model_agreement; tests/test_amplitude.py
+   * - M4
+     - MODEL_M4_CASE
+     - Minor
+     - MODEL_M4_FIX
+     - amplitude, amplitude_regulated; tests/test_measure.py
+   * - M5
+     - Comments and notes gave stale figures: xo_buf's tail margin and bias current, xo_amp's start ratio, the start current, trim drivers said to have edges, and f_nom's code.
+     - Minor
+     - Each is corrected from a named run. The buffer's tail keeps 0.21 V beyond saturation at ss_cold and its bias diode carries 2.7 to 6.9 uA (operating point of the whole IP with no signal). The start current at tt is 563 uA at SEL = 0 and 1.98 mA at SEL = 3. xo_amp's start ratio at ss_hot is 3.45 at SEL = 0, code 127, with the select's larger fine unit. The trim drivers are described as static. f_nom's code comes from the committed tables.
+     - the runs named in the comments and doc/design_notes.rst
+   * - M6
+     - The datasheet said that a pin's capacitance moves CL by about half as much, and that CLK is valid from about 15 mV of swing, where the duty cycle is 56 to 63 %.
+     - Minor
+     - With C2 = 1.25 C1 a change on XIN moves CL by 0.31 of it and one on XOUT by 0.20. The datasheet gives the swings from which the duty rows hold (0.15 V for 40 to 60 %, 0.3 V for 45 to 55 %).
+     - doc/datasheet.md
+   * - N1
+     - At SEL = 3, code 127 and tt, an amplifier near 350 uA with a 150 uA buffer and a limiter reference that scales with the start current came to 545 to 570 uA.
+     - Serious
+     - xo_boost scales the start current with limiter fingers, so the limiter's reference stays 12 uA at every select and at all times, and the set-point does not change. The top bench draws 472 uA at tt (tail 374 uA). The buffer is unchanged, because its redesign belongs to the clock path.
+     - supply_current at SEL = 3, code 127
+   * - N2
+     - A buffer that compares XIN with XOUT DC coupled turns tail-current noise into threshold noise and loses its common mode at ss_cold.
+     - Serious
+     - Open. It belongs to the low-jitter clock path, which is not built yet.
+     - none yet
+   * - N3
+     - The start ratio at SEL = 3 was planned at exactly 3.0 at ss_hot, and mismatch, the fingers' switches and the starving path's ceiling each take it under 3.
+     - Serious
+     - xo_boost gives 3.5 times xo_amp's stage at SEL = 3, its source switches are about 20 Ohm at ss_hot (3 % of its gm), and its starving fingers scale with the limiter's, so the tail's range scales with SEL. The start ratio at ss_hot is 4.06 at SEL = 3 (schematic xo_boost), 4.04 extracted.
+     - negres and negres_mismatch at SEL = 3, negres_selects, core_boost_gm
+   * - N4
+     - The plan's first table left only 7.4 ppm between SEL 2 and 3.
+     - Serious
+     - The fine unit is 49.8 fF on XIN and 62.3 fF on XOUT, which gives 17.3 to 18.0 ppm of overlap at every corner (bank bench).
+     - bank_overlap at every corner; the fault sel_switch_off
+   * - N5
+     - About 40 CPU-minutes were left under 30 minutes, and the new rows would go well past them.
+     - Serious
+     - CI_N5_FIX
+     - CI's time in the README's run caption
+   * - N6
+     - With EN tied high through a supply ramp, READY's counter has no crystal clock for 1 to 2 ms and could power up high.
+     - Minor
+     - Open. It belongs to the enable and ready flag, which is not built yet.
+     - none yet
+   * - N7
+     - Four select measurements over 2^22 cycles would push the search to 2.18 s, past the datasheet's 2 s time-out.
+     - Minor
+     - Each select is measured over 2^18 cycles, and the longest search takes 1.555 s with a 25 MHz crystal.
+     - search_time
+   * - N8
+     - A select jump from 3 to 0 nearly doubles XIN's swing and pumps the off plates' crests above the devices' rating.
+     - Minor
+     - The search steps SEL one value at a time, with its settle wait after every step, on the way up and on the way back, and the bench checks every step.
+     - logic_bench; the fault sel_stuck
+
+Review of the select-switched amplifier
+---------------------------------------
+
+xo_boost, the limiter fingers that replace a raised limiter reference, and the benches' rule that takes SEL from a row's code changed the plan, so they were reviewed against the specification in the same way, with standalone ngspice runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - SEL = 0 now has the least start margin of the selects (3.65, 4.09, 4.46 and 4.19 at ss_hot for SEL = 0 to 3 with the first banks), and the benches' rule sent negres only to SEL = 3.
+     - Serious
+     - A limiter reference of 17 uA raised SEL = 0 to 3.78 but put the supply current at tt at 496.8 uA, so it was dropped. SEL = 0 keeps 3.45 at ss_hot with the final banks, and rows of the project's own hold every select and SEL = 0's mismatch samples to the specification's 3.
+     - negres_selects at every corner, negres_sel0_mismatch at ss_hot
+   * - B2
+     - At ss_cold the negres bench's AC analysis found a false operating point at SEL = 1 and 2 and at one mismatch sample, with XIN and XOUT 0.7 V apart, and reported negative ratios.
+     - Minor
+     - The bench uses spice3 gmin stepping without the first plain Newton step, and prints XIN less XOUT at its operating point, which rows of the project's own bound to 50 mV.
+     - negres_operating_point, negres_operating_point_mismatch
+   * - B3
+     - The rule that runs codes from 64 up at SEL = 3 moves the loop's middle setting to SEL = 3, code 64, and no row ran SEL = 1 or 2.
+     - Minor
+     - The loop is taken at both ends of the range and at SEL = 3, code 64 on purpose. negres_selects runs SEL = 0, 1 and 2 at code 127, the bank rows sweep every select, and the logic bench searches on every select.
+     - negres_selects, bank rows, logic_bench
+   * - B4
+     - The OTA's output pole on PSTV with 3.5 times the starving gate capacitance, the loop gain at every select, XOUT's headroom at ff_hot, the pass gates at 1.62 V and -40 C and at 1.98 V and 85 C, the off groups' leakage, and a select changed while running.
+     - Holds
+     - None. The pole stays at 0.56 MHz or more at SEL = 3, at least seven times the crossover. The loop gain at SEL = 3 is 0.59 to 0.72 of that at SEL = 0, code 0. XOUT's valley stays at 0.074 V or more. The pass gates are at most 9.7 kOhm. An off group leaks at most 40 nA into PSTV and cannot conduct at DC. Switching a group in lifts PSTV by 51 mV for about 1 us, under 0.5 % of amplitude.
+     - loop_pm, loop_gain_margin, amplitude_regulated at every corner

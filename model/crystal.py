@@ -8,8 +8,8 @@ MOTIONAL_OHM = 40.0
 MOTIONAL_H = 6.75e-3
 MOTIONAL_F = 6e-15
 SHUNT_F = 2e-12
-# The crystal is ordered for 6 pF, which puts f_nom near code 54 at tt and leaves the trim
-# at least 15 ppm of margin beyond a crystal 20 ppm off at every corner.
+# The default target is a crystal specified at 6 pF, whose f_nom lies at SEL = 0, code 37 at tt
+# in tests/cases/trim_table_tt.csv. Crystals specified at 8 to 12 pF reach theirs at higher selects.
 SPECIFIED_LOAD_F = 6e-12
 
 
