@@ -9,6 +9,12 @@ import numpy as np
 
 MOTIONAL_OHM = 40.0
 SHUNT_F = 2e-12
+
+# Largest move of XIN's mean between the halves of a drive level's window, beside the steady
+# point. With the drive bench's preset these levels moved +0.9 to +6.8 mV at tt, ss_cold and
+# ff_hot, and without it -5.4 to -14.1 mV (drive bench, extracted core).
+MEAN_DRIFT_LIMIT = 0.01
+
 integrate = getattr(np, "trapezoid", None) or np.trapz
 
 
@@ -132,17 +138,26 @@ def drive_levels(table, share=0.4):
         pins = table["xin"][inside] - table["xout"][inside]
         value = impedance(time, pins, table["current"][inside], hertz)
         load = load_capacitance(value.imag, hertz)
+        half = np.floor(periods / 2) / hertz
+        early, late = (time >= end - 2 * half) & (time < end - half), (time >= end - half)
+        drift = mean_over(time[late], table["xin"][inside][late]) - mean_over(time[early], table["xin"][inside][early])
         levels.append({"amp": (table["xin"][inside].max() - table["xin"][inside].min()) / 2, "rneg": -value.real,
                        "esr": esr(load), "cl": load, "tail": mean_over(time, table["tail"][inside]),
-                       "xout_min": table["xout"][inside].min()})
+                       "xout_min": table["xout"][inside].min(), "mean_drift": drift})
     return start, levels
 
 
-def steady_point(levels):
-    """Interpolate the levels to the amplitude where the negative resistance falls to the ESR."""
+def steady_point(levels, drift_limit=MEAN_DRIFT_LIMIT):
+    """Interpolate the levels to the amplitude where the negative resistance falls to the ESR.
+    Either level of the pair is refused if XIN's mean moved by more than drift_limit between the
+    halves of its window, because the loop's current then follows the mean, not the amplitude."""
     margins = [level["rneg"] - level["esr"] for level in levels]
     for low, high, above, below in zip(levels[:-1], levels[1:], margins[:-1], margins[1:]):
         if above >= 0 > below:
+            for level in (low, high):
+                if not abs(level["mean_drift"]) <= drift_limit:
+                    raise MeasureError(f"XIN's mean moved {1e3 * level['mean_drift']:+.1f} mV between the halves "
+                                       f"of the window at {level['amp']:.3f} V (limit {1e3 * drift_limit:.0f} mV)")
             share = above / (above - below)
             return {key: low[key] + share * (high[key] - low[key]) for key in low}
     text = ", ".join(f"{level['amp']:.3f} V: {level['rneg']:.1f} against {level['esr']:.1f} Ohm" for level in levels)
@@ -154,7 +169,8 @@ def measure_drive(folder):
     start, levels = drive_levels(table)
     for number, level in enumerate(levels, 1):
         print(f"level {number}: amplitude {level['amp']:.4f} V, -Re(Z) {level['rneg']:.2f} Ohm, "
-              f"ESR {level['esr']:.2f} Ohm, CL {level['cl'] * 1e12:.3f} pF, tail {level['tail'] * 1e6:.1f} uA")
+              f"ESR {level['esr']:.2f} Ohm, CL {level['cl'] * 1e12:.3f} pF, tail {level['tail'] * 1e6:.1f} uA, "
+              f"XIN mean drift {level['mean_drift'] * 1e3:+.1f} mV")
     point = steady_point(levels)
     if start <= 0:
         raise MeasureError("the tail current with no signal is not positive")

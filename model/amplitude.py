@@ -8,6 +8,11 @@ from model import crystal
 
 ENVELOPE_RATE = crystal.MOTIONAL_OHM / (2 * crystal.MOTIONAL_H)
 
+# Largest miss of the describing function's fit in g. The loop bench's plateaus miss the law by
+# up to 4.3 % through its own curvature (SEL = 0, code 0 at ff_hot, extracted core). At 6 % an
+# inner plateau off by about 8 %, or a corner off by 15 to 35 %, still fails the fit.
+RESIDUAL_LIMIT = 0.06
+
 
 class ModelError(Exception):
     pass
@@ -16,24 +21,33 @@ class ModelError(Exception):
 class PowerLaw:
     """Large-signal negative resistance over ESR near the steady point,
     ln g = ln g0 + alpha u - beta v + gamma u v, with u = ln(I/I0) and v = ln(A/A0).
-    Three points give a plain power law (gamma = 0), four or more the cross term too."""
+    The four coefficients are fitted to six or more points, and a fit that misses any point by
+    more than RESIDUAL_LIMIT in g is refused, because four points would fit exactly whatever
+    one of them read."""
 
-    def __init__(self, amps, tails, ratios):
+    def __init__(self, amps, tails, ratios, limit=RESIDUAL_LIMIT):
         amps, tails, ratios = (np.asarray(value, dtype=float) for value in (amps, tails, ratios))
-        if len(amps) < 3 or np.any(amps <= 0) or np.any(tails <= 0) or np.any(ratios <= 0):
-            raise ModelError("the describing function needs three or more points with positive values")
+        if len(amps) < 6 or not len(amps) == len(tails) == len(ratios):
+            raise ModelError(f"the describing function needs six or more points, got {len(amps)}")
+        if not np.all(np.isfinite([amps, tails, ratios])) or np.any(amps <= 0) or np.any(tails <= 0) \
+                or np.any(ratios <= 0):
+            raise ModelError("the describing function's points must be finite and positive")
         self.amp0 = float(np.exp(np.log(amps).mean()))
         self.tail0 = float(np.exp(np.log(tails).mean()))
         u, v = np.log(tails / self.tail0), np.log(amps / self.amp0)
-        columns = [np.ones_like(amps), u, -v] + ([u * v] if len(amps) > 3 else [])
-        basis = np.column_stack(columns)
+        basis = np.column_stack([np.ones_like(amps), u, -v, u * v])
         solution, _, rank, _ = np.linalg.lstsq(basis, np.log(ratios), rcond=None)
-        if rank < len(columns):
+        if rank < 4:
             raise ModelError("the describing function's points do not span amplitude and tail current")
         self.ratio0 = float(np.exp(solution[0]))
-        self.alpha, self.beta = float(solution[1]), float(solution[2])
-        self.gamma = float(solution[3]) if len(columns) > 3 else 0.0
-        self.residual = float(np.abs(basis @ solution - np.log(ratios)).max())
+        self.alpha, self.beta, self.gamma = (float(value) for value in solution[1:])
+        self.misses = np.exp(basis @ solution - np.log(ratios)) - 1
+        self.residual = float(np.abs(self.misses).max())
+        if self.residual > limit:
+            worst = int(np.argmax(np.abs(self.misses)))
+            raise ModelError(f"the describing function misses the point at {amps[worst]:.4f} V and "
+                             f"{tails[worst] * 1e6:.1f} uA by {100 * self.misses[worst]:+.2f} % in g "
+                             f"(limit {100 * limit:.1f} %)")
 
     def _logs(self, amp, tail):
         return np.log(np.asarray(tail) / self.tail0), np.log(np.asarray(amp) / self.amp0)

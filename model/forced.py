@@ -11,10 +11,12 @@ import measure  # noqa: E402
 from model import spice  # noqa: E402
 
 DRIVE_HZ = 25.016e6
-REST_S = 6e-6
-LEVEL_S = 12e-6
-PLATEAU_REST_S = 6e-6
-PLATEAU_S = 10e-6
+REST_S = 2e-6
+LEVEL_S = 8e-6
+PRESET_S = 3.5e-6
+PLATEAU_REST_S = 2e-6
+PLATEAU_S = 7e-6
+PLATEAU_PRESET_S = 2.5e-6
 STEP_S = 0.8e-9
 RAMP_S = 0.2e-6
 DRIFT_LIMIT = 0.1
@@ -39,17 +41,25 @@ def default_select(code):
     return 0 if code < 64 else 3
 
 
+def select(code, sel=None):
+    return default_select(code) if sel is None else sel
+
+
+def setting(code, sel=None):
+    return f"SEL {select(code, sel)}, code {code}"
+
+
 def fixture(code, sel=None):
-    return FIXTURE.format(code=code, sel=default_select(code) if sel is None else sel)
+    return FIXTURE.format(code=code, sel=select(code, sel))
 
 
-def sweep_deck(code, low=-0.3, high=0.3, seconds=2e-3):
+def sweep_deck(code, low=-0.3, high=0.3, seconds=2e-3, sel=None):
     """Tail current against the OTA's input offset with no signal, from a slow ramp of the offset.
     A DC sweep of the whole IP jumped at ss_cold to a false operating point, in which the bias
     resistor's voltage coefficient cut it off, so the ramp starts from one operating point and the
     circuit follows its own solution from there."""
     hold = 50e-6
-    return spice.deck_head(f"forced sweep at code {code}") + fixture(code) + f"""
+    return spice.deck_head(f"forced sweep at {setting(code, sel)}") + fixture(code, sel) + f"""
 voffset vforce vrep pwl(0 {low} {hold:.4e} {low} {hold + seconds:.4e} {high})
 .options gminsteps=0
 .control
@@ -115,9 +125,14 @@ def schedule(count, rest=PLATEAU_REST_S, level=PLATEAU_S):
     return [(start, start + level) for start in starts]
 
 
-def drive(envelope, stop, saved, written):
+def drive(envelope, stop, saved, written, preset=()):
     """Sine current in place of the crystal, scaled by XIN's impedance measured at the start, and
-    the transient that records it."""
+    the transient that records it. preset lists the points of a switch that puts 20 kOhm across
+    the pins, as the drive bench does, to bring XIN's mean to its level at the start of a level."""
+    switch = ""
+    if preset:
+        switch = (f"vpreset hold 0 pwl({' '.join(preset)})\n"
+                  "bpreset xin xout i = v(hold)*(v(xin) - v(xout))/20k\n")
     return f"""
 .param zxin=750
 venv env 0 pwl({' '.join(envelope)})
@@ -125,7 +140,7 @@ bdrive xout drive i = v(env)*sin(6.283185307*{DRIVE_HZ}*time)
 iprobe xout drive dc 0 ac 1
 rdrive xout drive 1meg
 vmeter drive xin 0
-
+{switch}
 .options method=trap gminsteps=0
 .control
 op
@@ -150,16 +165,28 @@ def levels(amps, rest, level):
     return envelope, rest + level * len(amps)
 
 
-def forced_deck(code, plateaus):
-    """Transient with the drive and the offset stepped through (amplitude, offset) plateaus."""
+def presets(count, rest, level, chosen=None, seconds=PRESET_S):
+    """Points of the preset switch, closed for seconds from the start of each chosen level."""
+    points = []
+    for index, (start, _) in enumerate(schedule(count, rest, level)):
+        if chosen is None or index in chosen:
+            points += [f"{start:.4e} 0", f"{start + 10e-9:.4e} 1", f"{start + seconds:.4e} 1",
+                       f"{start + seconds + RAMP_S:.4e} 0"]
+    return ["0 0", *points] if points else []
+
+
+def forced_deck(code, plateaus, sel=None, preset=()):
+    """Transient with the drive and the offset stepped through (amplitude, offset) plateaus, with
+    XIN's mean preset at the start of the plateaus whose indices preset lists."""
     envelope, stop = levels([amplitude for amplitude, _ in plateaus], PLATEAU_REST_S, PLATEAU_S)
     offsets = [f"0 {plateaus[0][1]:.6f}", f"{PLATEAU_REST_S:.4e} {plateaus[0][1]:.6f}"]
     for (start, end), (_, offset) in zip(schedule(len(plateaus)), plateaus):
         offsets += [f"{start + RAMP_S:.4e} {offset:.6f}", f"{end:.4e} {offset:.6f}"]
-    return (spice.deck_head(f"forced drive at code {code}") + fixture(code)
+    return (spice.deck_head(f"forced drive at {setting(code, sel)}") + fixture(code, sel)
             + f"voffset vforce vrep pwl({' '.join(offsets)})\n"
             + drive(envelope, stop, "v(xin) v(xout) i(vmeter) i(vtail) v(vdet) v(vrep)",
-                    "let detector = v(vdet) - v(vrep)\nwrdata forced.txt v(xin) v(xout) i(vmeter) i(vtail) detector"))
+                    "let detector = v(vdet) - v(vrep)\nwrdata forced.txt v(xin) v(xout) i(vmeter) i(vtail) detector",
+                    presets(len(plateaus), PLATEAU_REST_S, PLATEAU_S, preset, PLATEAU_PRESET_S)))
 
 
 def measure_plateaus(folder, plateaus, share=0.4):
@@ -187,18 +214,20 @@ def measure_plateaus(folder, plateaus, share=0.4):
         if drift > DRIFT_LIMIT:
             raise spice.SimulationError(f"the plateau ending at {end:.3g} s has not settled: -Re(Z) moved "
                                         f"{100 * drift:.1f} % between the halves of its window")
+        means = [measure.mean_over(time[part], table["xin"][inside][part]) for part in halves]
         found.append({"amp": float(np.ptp(table["xin"][inside]) / 2), "rneg": float(-value.real),
                       "esr": float(measure.esr(load)), "cl": float(load), "offset": offset,
                       "tail": measure.mean_over(time, table["tail"][inside]),
                       "mean": measure.mean_over(time, table["xin"][inside]),
                       "detector": measure.mean_over(time, table["detector"][inside]),
-                      "pins": float(np.ptp(table["xin"][inside] - table["xout"][inside]) / 2), "drift": float(drift)})
+                      "pins": float(np.ptp(table["xin"][inside] - table["xout"][inside]) / 2), "drift": float(drift),
+                      "mean_drift": float(means[1] - means[0])})
     return table, found
 
 
-def response_deck(code, offset):
+def response_deck(code, offset, sel=None):
     """Small-signal tail current per volt at the OTA's input, about the operating point at offset."""
-    return spice.deck_head(f"forced response at code {code}") + fixture(code) + f"""
+    return spice.deck_head(f"forced response at {setting(code, sel)}") + fixture(code, sel) + f"""
 voffset vforce vrep dc {offset:.6f} ac 1
 .options gminsteps=0
 .control
@@ -221,9 +250,9 @@ def read_response(folder):
     return data[:, 1], data[:, 2] + 1j * data[:, 3]
 
 
-def small_signal_deck(code, offset):
+def small_signal_deck(code, offset, sel=None):
     """Negative resistance and CL at the pins, small signal, with the tail held at offset."""
-    return spice.deck_head(f"small-signal negative resistance at code {code}") + fixture(code) + f"""
+    return spice.deck_head(f"small-signal negative resistance at {setting(code, sel)}") + fixture(code, sel) + f"""
 voffset vforce vrep dc {offset:.6f}
 iac xout drive dc 0 ac 1
 rac xout drive 1meg
@@ -263,23 +292,26 @@ def settle_seconds(table, column, step_time, before, after, periods=4, window=4e
     return float(max(crossing - (step_time + RAMP_S / 2), period))
 
 
-def closed_deck(code, amps):
+def closed_deck(code, amps, sel=None):
     """The whole IP with its loop closed, driven through amplitude levels, as the drive bench does."""
     envelope, stop = levels(amps, REST_S, LEVEL_S)
-    return spice.deck_head(f"closed-loop drive at code {code}") + f"""
+    return spice.deck_head(f"closed-loop drive at {setting(code, sel)}") + f"""
 vsup vdd 0 {{vdd}}
-xtrim t0 t1 t2 t3 t4 t5 t6 s0 s1 vdd 0 trim_drive code={code} sel={default_select(code)}
+xtrim t0 t1 t2 t3 t4 t5 t6 s0 s1 vdd 0 trim_drive code={code} sel={select(code, sel)}
 xdut xin xout clk t0 t1 t2 t3 t4 t5 t6 s0 s1 vdd 0 vssamp graxtal_core
 vtail vssamp 0 0
 xpads xin xout 0 board
 cclk clk 0 100f
 """ + drive(envelope, stop, "v(xin) v(xout) v(env) i(vmeter) i(vtail)",
-            "wrdata drive.txt v(xin) v(xout) i(vmeter) i(vtail) v(env)")
+            "wrdata drive.txt v(xin) v(xout) i(vmeter) i(vtail) v(env)", presets(len(amps), REST_S, LEVEL_S))
 
 
 def measure_closed(folder):
     """Steady amplitude of the closed loop where -Re(Z) falls to the ESR."""
     table = measure.read_wrdata(Path(folder, "drive.txt"), ["xin", "xout", "current", "tail", "envelope"])
     check_means(table, table["time"][-1] - 2e-6)
-    _, levels = measure.drive_levels(table)
-    return measure.steady_point(levels)
+    try:
+        _, levels = measure.drive_levels(table)
+        return measure.steady_point(levels)
+    except measure.MeasureError as error:
+        raise spice.SimulationError(f"closed-loop drive: {error}") from None

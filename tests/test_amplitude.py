@@ -8,48 +8,93 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from model import amplitude, crystal  # noqa: E402
+from model import amplitude, crystal, loop  # noqa: E402
+
+
+# The loop bench's plateaus at SEL = 0: the box's corners, its centre and a point off its grid
+AMPS = [amp for amp, _ in loop.plateau_targets(0)]
+TAILS = [tail for _, tail in loop.plateau_targets(0)]
 
 
 def known_law():
-    amps = [0.40, 0.40, 0.50, 0.50]
-    tails = [50e-6, 200e-6, 200e-6, 50e-6]
-    ratios = [1.0 * (tail / 100e-6) ** 1.1 * (0.45 / amp) ** 0.9 for amp, tail in zip(amps, tails)]
-    return amplitude.PowerLaw(amps, tails, ratios)
+    ratios = [1.0 * (tail / 100e-6) ** 1.1 * (0.45 / amp) ** 0.9 for amp, tail in zip(AMPS, TAILS)]
+    return amplitude.PowerLaw(AMPS, TAILS, ratios)
+
+
+def cross_truth(amp, tail):
+    u, v = math.log(tail / 100e-6), math.log(amp / 0.45)
+    return math.exp(0.1 + 1.0 * u - 1.2 * v + 0.5 * u * v)
 
 
 def test_power_law_recovers_its_exponents():
     law = known_law()
     assert law.alpha == pytest.approx(1.1, abs=1e-9)
     assert law.beta == pytest.approx(0.9, abs=1e-9)
+    assert law.gamma == pytest.approx(0.0, abs=1e-9)
+    assert law.residual < 1e-9
     assert float(law(0.45, 100e-6)) == pytest.approx(1.0, rel=1e-9)
     assert law.slope_tail(0.45, 100e-6) == pytest.approx(1.1 / 100e-6, rel=1e-9)
     assert law.slope_amp(0.45, 100e-6) == pytest.approx(-0.9 / 0.45, rel=1e-9)
 
 
-def test_power_law_cross_term_from_four_points():
-    amps = [0.40, 0.40, 0.50, 0.50]
-    tails = [50e-6, 200e-6, 200e-6, 50e-6]
-
-    def truth(amp, tail):
-        u, v = math.log(tail / 100e-6), math.log(amp / math.sqrt(0.2))
-        return math.exp(0.1 + 1.0 * u - 1.2 * v + 0.5 * u * v)
-
-    law = amplitude.PowerLaw(amps, tails, [truth(amp, tail) for amp, tail in zip(amps, tails)])
+def test_power_law_cross_term_from_six_points():
+    law = amplitude.PowerLaw(AMPS, TAILS, [cross_truth(amp, tail) for amp, tail in zip(AMPS, TAILS)])
     assert law.gamma == pytest.approx(0.5, abs=1e-9)
-    assert float(law(0.45, 120e-6)) == pytest.approx(truth(0.45, 120e-6), rel=1e-9)
+    assert float(law(0.45, 120e-6)) == pytest.approx(cross_truth(0.45, 120e-6), rel=1e-9)
     step = 1e-9
     assert law.slope_tail(0.45, 120e-6) == pytest.approx(
-        (truth(0.45, 120e-6 + step) - truth(0.45, 120e-6 - step)) / (2 * step), rel=1e-5)
+        (cross_truth(0.45, 120e-6 + step) - cross_truth(0.45, 120e-6 - step)) / (2 * step), rel=1e-5)
     assert law.slope_amp(0.45, 120e-6) == pytest.approx(
-        (truth(0.45 + 1e-7, 120e-6) - truth(0.45 - 1e-7, 120e-6)) / 2e-7, rel=1e-5)
+        (cross_truth(0.45 + 1e-7, 120e-6) - cross_truth(0.45 - 1e-7, 120e-6)) / 2e-7, rel=1e-5)
 
 
-def test_power_law_refuses_points_on_one_line():
+def test_power_law_refuses_one_bad_point():
+    clean = [cross_truth(amp, tail) for amp, tail in zip(AMPS, TAILS)]
+    print("a point 1 % off passes anywhere, 10 % off at the centre or off the grid fails")
+    for index in range(len(AMPS)):
+        slightly = list(clean)
+        slightly[index] *= 1.01
+        assert amplitude.PowerLaw(AMPS, TAILS, slightly).residual < amplitude.RESIDUAL_LIMIT
+    for index in (4, 5):
+        for factor in (1.10, 1 / 1.10):
+            bad = list(clean)
+            bad[index] *= factor
+            with pytest.raises(amplitude.ModelError, match="misses the point"):
+                amplitude.PowerLaw(AMPS, TAILS, bad)
+
+    # The fit takes up most of a corner's error, so only a larger one shows
+    print("50 % off at a corner fails")
+    for index in range(4):
+        for factor in (1.5, 1 / 1.5):
+            bad = list(clean)
+            bad[index] *= factor
+            with pytest.raises(amplitude.ModelError, match="misses the point"):
+                amplitude.PowerLaw(AMPS, TAILS, bad)
+
+
+def test_power_law_limit_sits_at_its_stated_value():
+    clean = [cross_truth(amp, tail) for amp, tail in zip(AMPS, TAILS)]
+    bad = list(clean)
+    bad[4] *= 1.10
+    miss = amplitude.PowerLaw(AMPS, TAILS, bad, limit=1.0).residual
+    assert 0.02 < miss < 0.10
+    amplitude.PowerLaw(AMPS, TAILS, bad, limit=1.01 * miss)
     with pytest.raises(amplitude.ModelError):
-        amplitude.PowerLaw([0.4, 0.4, 0.4], [50e-6, 100e-6, 200e-6], [0.5, 1.0, 2.0])
+        amplitude.PowerLaw(AMPS, TAILS, bad, limit=0.99 * miss)
+
+
+def test_power_law_refuses_too_few_or_garbled_points():
+    ratios = [cross_truth(amp, tail) for amp, tail in zip(AMPS, TAILS)]
     with pytest.raises(amplitude.ModelError):
-        amplitude.PowerLaw([0.4, 0.5], [50e-6, 100e-6], [0.5, 1.0])
+        amplitude.PowerLaw(AMPS[:4], TAILS[:4], ratios[:4])
+    with pytest.raises(amplitude.ModelError):
+        amplitude.PowerLaw(AMPS, TAILS, ratios[:5])
+    with pytest.raises(amplitude.ModelError):
+        amplitude.PowerLaw(AMPS, TAILS, [math.nan] + ratios[1:])
+    with pytest.raises(amplitude.ModelError):
+        amplitude.PowerLaw(AMPS, TAILS, [-1.0] + ratios[1:])
+    with pytest.raises(amplitude.ModelError):
+        amplitude.PowerLaw([0.4] * 6, [50e-6, 70e-6, 100e-6, 140e-6, 200e-6, 300e-6], ratios)
 
 
 def plateau(amp, tail, detector):
@@ -173,3 +218,13 @@ def test_startup_of_a_constant_growth_rate():
     assert amplitude.startup_seconds(lambda amp: rate, start=1e-6, goal=0.4, step=1e-7) == pytest.approx(
         math.log(0.4 / 1e-6) / rate, rel=1e-3)
     assert amplitude.startup_seconds(lambda amp: 0.0, limit=1e-4) == math.inf
+
+
+def test_loop_bench_takes_each_margin_at_its_own_worst_setting():
+    results = {(0, 0): (90.0, 18e3, 12.0), (3, 64): (60.0, 12e3, 20.0), (3, 127): (75.0, 10e3, 8.0)}
+    for order in (list(results), list(results)[::-1]):
+        phase, gain = loop.worst_settings({setting: results[setting] for setting in order})
+        assert phase == (3, 64)
+        assert gain == (3, 127)
+    with pytest.raises(amplitude.ModelError):
+        loop.worst_settings({})

@@ -56,8 +56,8 @@ def test_esr_grows_as_the_load_falls():
 
 
 def levels_of(rneg, amplitudes, esr=60.0):
-    return [{"amp": amp, "rneg": value, "esr": esr, "cl": 8e-12, "tail": 1e-4 * value / 100, "xout_min": 0.2}
-            for amp, value in zip(amplitudes, rneg)]
+    return [{"amp": amp, "rneg": value, "esr": esr, "cl": 8e-12, "tail": 1e-4 * value / 100, "xout_min": 0.2,
+             "mean_drift": 0.0} for amp, value in zip(amplitudes, rneg)]
 
 
 def test_steady_point_interpolates_the_crossing():
@@ -73,8 +73,27 @@ def test_steady_point_fails_without_a_crossing():
         measure.steady_point(levels_of([50, 40, 30], [0.3, 0.4, 0.5]))
 
 
+def test_steady_point_refuses_a_drifting_mean_beside_the_crossing():
+    for drift in (0.02, -0.02):
+        print(f"XIN mean drifting {1e3 * drift:+.0f} mV on either level of the crossing fails")
+        for index in (1, 2):
+            levels = levels_of([200, 100, 20], [0.3, 0.4, 0.5])
+            levels[index]["mean_drift"] = drift
+            with pytest.raises(measure.MeasureError, match="mean moved"):
+                measure.steady_point(levels)
+
+        # A drifting level away from the crossing does not count
+        levels = levels_of([200, 100, 20, -10], [0.3, 0.4, 0.5, 0.6])
+        levels[0]["mean_drift"] = levels[3]["mean_drift"] = drift
+        assert measure.steady_point(levels)["amp"] == pytest.approx(0.45)
+    levels = levels_of([200, 100, 20], [0.3, 0.4, 0.5])
+    levels[1]["mean_drift"] = float("nan")
+    with pytest.raises(measure.MeasureError):
+        measure.steady_point(levels)
+
+
 # XIN amplitudes of the drive bench's levels
-BENCH_LEVELS = [0.34, 0.38, 0.40, 0.415, 0.43, 0.445, 0.46, 0.475, 0.49, 0.52]
+BENCH_LEVELS = [0.40, 0.42, 0.435, 0.45, 0.46, 0.47, 0.48, 0.50]
 
 
 def knee_levels(amplitudes, slope=6000.0, full=560.0, start=0.36):
@@ -84,7 +103,7 @@ def knee_levels(amplitudes, slope=6000.0, full=560.0, start=0.36):
     for amp in amplitudes:
         tail = max(0.0, full - slope * (amp - start))
         levels.append({"amp": amp, "rneg": 0.525 * tail - 6.0, "esr": esr, "cl": 8.4e-12, "tail": tail * 1e-6,
-                       "xout_min": 0.2})
+                       "xout_min": 0.2, "mean_drift": 0.0})
     return levels, start + (full - (esr + 6.0) / 0.525) / slope
 
 
@@ -101,8 +120,9 @@ def test_steady_point_straddles_the_knee_on_a_coarse_grid():
     assert measure.steady_point(levels)["amp"] - answer > 5e-3
 
 
-def drive_record(path, amplitudes, rneg, load=8e-12, step=1 / (60 * HERTZ)):
-    """A drive record whose levels have known XIN amplitudes and negative resistances."""
+def drive_record(path, amplitudes, rneg, load=8e-12, step=1 / (60 * HERTZ), mean_slope=0.0):
+    """A drive record whose levels have known XIN amplitudes and negative resistances, and whose
+    pins' means ramp at mean_slope (V/s) from the start of every level."""
     omega = 2 * np.pi * HERTZ
     level = 40 / HERTZ
     time = np.arange(0, level * (len(amplitudes) + 1), step)
@@ -110,7 +130,7 @@ def drive_record(path, amplitudes, rneg, load=8e-12, step=1 / (60 * HERTZ)):
     drive = np.array([0.0, *[amp * omega * 16e-12 for amp in amplitudes]])[index]
     current = drive * np.sin(omega * time)
     pins = drive * (-np.array([0.0, *rneg])[index] * np.sin(omega * time) - np.cos(omega * time) / (omega * load))
-    xin = 0.5 + np.array([0.0, *amplitudes])[index] * np.sin(omega * time + np.pi)
+    xin = 0.5 + mean_slope * (time % level) + np.array([0.0, *amplitudes])[index] * np.sin(omega * time + np.pi)
     xout = xin - pins
     tail = np.array([5e-4, 3e-4, 2e-4, 1e-4][:len(amplitudes) + 1])[index]
     write_table(path, time, [xin, xout, current, tail, drive])
@@ -124,6 +144,24 @@ def test_measure_drive_finds_the_known_point(tmp_path):
     assert figures["cl_pf"] == pytest.approx(8.0, rel=1e-2)
     assert figures["tail_fraction"] == pytest.approx((2e-4 + (37.5 / 80) * (1e-4 - 2e-4)) / 5e-4, rel=2e-2)
     assert figures["tail_ua"] == pytest.approx(1e6 * (2e-4 + (37.5 / 80) * (1e-4 - 2e-4)), rel=2e-2)
+
+
+def test_drive_levels_measure_the_mean_drift(tmp_path):
+    # A level holds just under 40 periods, so the window is its last 15 and its halves are the
+    # last two runs of 7 whole periods
+    for slope in (1e4, -1e4):
+        print(f"XIN mean ramping at {slope * 1e-3:+.0f} mV/us")
+        drive_record(tmp_path / "drive.txt", [0.3, 0.4, 0.5], [200.0, 100.0, 20.0], mean_slope=slope)
+        table = measure.read_wrdata(tmp_path / "drive.txt", ["xin", "xout", "current", "tail", "envelope"])
+        _, levels = measure.drive_levels(table)
+        for level in levels:
+            assert level["mean_drift"] == pytest.approx(slope * 7 / HERTZ, rel=0.1)
+        assert [level["rneg"] for level in levels] == pytest.approx([200.0, 100.0, 20.0], rel=2e-2)
+
+    # A drift above the limit on the levels around the crossing fails the bench
+    drive_record(tmp_path / "drive.txt", [0.3, 0.4, 0.5], [200.0, 100.0, 20.0], mean_slope=1e5)
+    with pytest.raises(measure.MeasureError, match="mean moved"):
+        measure.measure_drive(tmp_path)
 
 
 def test_measure_drive_rejects_missing_and_garbled_records(tmp_path):
