@@ -14,6 +14,7 @@ SHUNT_F = 2e-12
 # point. With the drive bench's preset these levels moved +0.9 to +6.8 mV at tt, ss_cold and
 # ff_hot, and without it -5.4 to -14.1 mV (drive bench, extracted core).
 MEAN_DRIFT_LIMIT = 0.01
+MIN_PLATEAU_S = 1e-6
 
 integrate = getattr(np, "trapezoid", None) or np.trapz
 
@@ -105,8 +106,10 @@ def esr(load_farad):
     return MOTIONAL_OHM * (1 + SHUNT_F / load_farad) ** 2
 
 
-def plateaus(time, envelope):
-    """Intervals over which the drive envelope holds one value."""
+def plateaus(time, envelope, shortest=MIN_PLATEAU_S):
+    """Intervals of at least shortest seconds over which the drive envelope holds one value.
+    Two time points a few femtoseconds apart at the start of a ramp hold one value too, so
+    shorter intervals are not levels."""
     scale = np.abs(envelope).max()
     if scale == 0:
         raise MeasureError("the drive envelope is zero throughout")
@@ -114,7 +117,7 @@ def plateaus(time, envelope):
     bounds = [0, *steps, len(time) - 1]
     found = []
     for begin, end in zip(bounds[:-1], bounds[1:]):
-        if time[end] - time[begin + 1] > 0 and np.ptp(envelope[begin + 1:end + 1]) <= 1e-6 * scale:
+        if time[end] - time[begin + 1] >= shortest and np.ptp(envelope[begin + 1:end + 1]) <= 1e-6 * scale:
             found.append((time[begin + 1], time[end], float(envelope[end])))
     return found
 

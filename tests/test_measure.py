@@ -217,3 +217,13 @@ def test_measure_duty_of_a_known_clock(tmp_path):
 def test_measure_duty_rejects_a_missing_record(tmp_path):
     with pytest.raises(measure.MeasureError):
         measure.measure_duty(tmp_path, 1.8)
+
+
+def test_plateaus_skip_a_glitch_at_a_ramp_start():
+    # A level, two points 6 fs apart at the start of the ramp, the ramp, and the next level
+    time = np.array([0, 1e-6, 2e-6, 3e-6, 4e-6, 4e-6 + 6e-15, 4.2e-6, 5e-6, 6e-6, 7e-6])
+    envelope = np.array([1.0, 1.0, 1.0, 1.0, 1.0 + 1e-3, 1.0 + 1e-3, 2.0, 2.0, 2.0, 2.0])
+    found = measure.plateaus(time, envelope)
+    assert [(round(begin * 1e6, 3), round(end * 1e6, 3), value) for begin, end, value in found] == \
+        [(1.0, 3.0, 1.0), (4.2, 7.0, 2.0)]
+    assert len(measure.plateaus(time, envelope, shortest=1e-15)) == 3
