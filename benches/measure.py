@@ -14,7 +14,7 @@ SHUNT_F = 2e-12
 # point. With the drive bench's preset these levels moved +0.9 to +6.8 mV at tt, ss_cold and
 # ff_hot, and without it -5.4 to -14.1 mV (drive bench, extracted core).
 MEAN_DRIFT_LIMIT = 0.01
-MIN_PLATEAU_S = 1e-6
+MIN_PLATEAU_S = 0.5e-6
 
 integrate = getattr(np, "trapezoid", None) or np.trapz
 
