@@ -29,7 +29,7 @@ sim: extracted
 # Record 50 mismatch samples of the amplitude and the duty cycle
 MISMATCH_CROSSING ?= fs_cold
 mismatch: extracted
-	-signoff sim signoff/graxtal.toml drive --corner ss_cold,ff_hot --at code=127 --samples 50 -j $(JOBS) --out build/mismatch/drive
+	-signoff sim signoff/graxtal.toml drive --corner ss_cold,ff_hot --at code=0,127 --samples 50 -j $(JOBS) --out build/mismatch/drive
 	-signoff sim signoff/graxtal.toml duty --corner tt --samples 50 -j $(JOBS) --out build/mismatch/duty
 	-signoff sim signoff/crossings/crossings.toml duty --corner $(MISMATCH_CROSSING) --samples 50 -j $(JOBS) --out build/mismatch/crossing
 	$(PYTHON) benches/records.py mismatch doc/mismatch.md $(MISMATCH_CROSSING) build/mismatch/drive/spec/values.csv \

@@ -212,3 +212,17 @@ False operating point in the negres bench
 -----------------------------------------
 
 At ss_cold the AC analysis of the negres bench recomputed its operating point by source stepping, which failed at some selects and mismatch samples, and the fallback left XOUT at 1.56 V and XIN at 0.88 V, a state that no DC solution can have, because only the bias resistor joins them. The ratio then read -0.49 to -1.10 with CL of 13 to 25 pF. The bench now uses spice3 gmin stepping without the first plain Newton step, prints XIN less XOUT at its operating point, and rows of the project's own fail when that gap exceeds 50 mV.
+
+Drive bench and XIN's mean
+--------------------------
+
+XIN's mean follows every step of the amplifier's current through the bias resistor and C1, with a time constant near 10 us at SEL = 3 and longer at SEL = 0, so it was still moving at the end of each 12 us level, and the loop's current followed it. The drive bench then read 2.4 % above a free-running top bench at the same corner (0.4587 against 0.4480 V at tt, SEL = 3, code 127). Each level now starts with 20 kOhm across the pins for 3.5 us, and a level beside the crossing is refused if XIN's mean moves by more than 10 mV between the halves of its window. The same case reads 0.4505 V (+0.56 %), and eight levels of 8 us after a 2 us rest take 121 to 158 s a run against 237 to 268 s. A preset that acted through 0.1 us low-pass filters of the pins' means, so as not to load the carrier, rang at 1.7 MHz at ss_cold, code 0, and was dropped for the plain resistor.
+
+XIN's mean still settles 25 to 90 mV above XOUT's in the drive bench, with 20 kOhm across the pins, although only resistors give XIN a DC path. The cause is not found. It moves the tail current by a few percent and the negative resistance by less, and the drift check bounds its effect on the steady point.
+
+Describing function with six plateaus
+-------------------------------------
+
+Four plateaus fitted the describing function's four coefficients exactly, so a wrong plateau could never show. Six plateaus now run, the four corners of the box, its centre and a point off the grid, and the fit fails when it misses any plateau by more than 6 % in g. A box of 0.40 to 0.50 V and four times in tail current missed the inner points by up to 5.2 % at SEL = 0 (ff_hot), from the law's own curvature, so the box is 0.41 to 0.49 V and twice in tail, which leaves at most 4.3 % (loop bench at every corner). A limit of 3 % failed three corners for the same reason. At 6 % a wrong centre or off-grid plateau shows once it is off by about 8 %, and a wrong corner plateau only once it is off by 15 to 35 %. The first plateau at SEL = 3 started from the operating point with no signal and drifted 4.9 % in -Re(Z) and 22 mV in XIN's mean, which turned the detector's reading of the tail current positive and the margin to 111 degrees instead of about 84. Plateaus 1, 5 and 6 now start with the same 20 kOhm preset, and the timed steps stay natural.
+
+At ss_cold, SEL = 0, the XIN mean's lag read 40 ns, the floor of the settling measurement, which is not explained.

@@ -396,7 +396,7 @@ The crystal's new specified load, the trim search logic and the model's loop ben
    * - V19
      - Three plateaus fit the describing function exactly, so an unsettled plateau could not show, and the model bench used another fit.
      - Note
-     - Both benches take the same four plateaus and fit, and every plateau whose negative resistance moves by more than 10 % between the halves of its window is refused.
+     - Both benches take the same four plateaus and fit, and every plateau whose negative resistance moves by more than 10 % between the halves of its window is refused. Six plateaus run since M3, and a fit that misses any of them by more than 6 % in g is refused.
      - loop_pm, model_agreement
    * - V20
      - Codes other than 0, 64 and 127. CL, ESR and the tail that they need are monotonic in code.
@@ -434,14 +434,14 @@ The signed-off design was run outside CI (the negres bench with capacitance adde
      - A 2-bit load select SEL[1:0] adds 4.34 pF on XIN and 5.43 pF on XOUT a step, and xo_boost switches in 1.75, 2.75 or 3.5 times xo_amp's stage with it. CL at SEL = 3, code 127 is 13.57 to 17.20 pF over the corners, and the start ratio there is 4.06 at ss_hot (negres bench, schematic xo_boost) and 4.04 with xo_boost extracted.
      - negres, negres_mismatch and bank_cl_top at SEL = 3; residual for crystals specified at 6, 8, 10 and 12 pF
    * - M3
-     - MODEL_M3_CASE
+     - The describing function fitted four plateaus with four coefficients, so its residual was zero whatever the points were (1e-15 for random ratios, with gamma from -0.14 to 2.8), and a wrong plateau could never show.
      - Serious
-     - MODEL_M3_FIX
+     - Six plateaus run at every setting, the box's corners, its centre and a point off the grid, and the fit fails when it misses any plateau by more than 6 % in g. The transistor plateaus miss by at most 4.3 % (SEL = 0, code 0, ff_hot) and by at most 1.9 % at SEL = 3 (loop bench at every corner). A unit test fails a clean law with one bad point at the centre, off the grid or at a corner.
      - loop_pm, loop_gain_margin, model_agreement; tests/test_amplitude.py
    * - M4
-     - MODEL_M4_CASE
+     - The drive bench's levels ended before XIN's mean had settled (59 mV of offset still falling 11.8 mV inside the window next to the steady point at tt, code 127), so its amplitude lay 1.5 % above a free-running top bench at the same tail.
      - Minor
-     - MODEL_M4_FIX
+     - Each level starts with 20 kOhm across the pins for 3.5 us, and a level beside the crossing is refused when XIN's mean moves by more than 10 mV between the halves of its window. At tt, SEL = 3, code 127 the drive bench reads 0.4505 V against 0.4480 V from the top bench (+0.56 %), and eight levels of 8 us halve the run.
      - amplitude, amplitude_regulated; tests/test_measure.py
    * - M5
      - Comments and notes gave stale figures: xo_buf's tail margin and bias current, xo_amp's start ratio, the start current, trim drivers said to have edges, and f_nom's code.
@@ -476,7 +476,7 @@ The signed-off design was run outside CI (the negres bench with capacitance adde
    * - N5
      - About 40 CPU-minutes were left under 30 minutes, and the new rows would go well past them.
      - Serious
-     - CI_N5_FIX
+     - The drive bench runs in about half its former time, the new rows run where their limits are nearest (SEL = 0 mismatch at ss_hot, the logic at one corner), the bank sweep covers every select in one run of about 20 s, and the long transients start from presets. The crossing and mismatch records stay make targets.
      - CI's time in the README's run caption
    * - N6
      - With EN tied high through a supply ramp, READY's counter has no crystal clock for 1 to 2 ms and could power up high.
