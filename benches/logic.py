@@ -5,6 +5,7 @@ import os
 import resource
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -46,45 +47,50 @@ def coverage_failures(corner, results):
     return 3, len(gaps)
 
 
+def search_corner(index, corner, workdir):
+    """Checks, failures and results of every search on one corner's table."""
+    # Take the MSB crystals at another select on each table
+    table = tables.read_table(table_path(corner))
+    crystals = trim.choose_crystals(table, msb_select=index % trim.SELECTS)
+    print(f"{corner}: {len(crystals)} crystals", flush=True)
+
+    # Report each search as it ends
+    def report(result):
+        print(f"{corner:8s} {result.crystal.label:52s} select {result.start_select} to "
+              f"{result.final_select}, code {result.final_code:3d}, "
+              f"residual {result.residual_ppm:+.3f} ppm, {result.search_ms:.2f} ms", flush=True)
+        for message in result.messages:
+            print(f"    FAILED {message}", flush=True)
+
+    results = trim.run_searches(table, crystals, workdir=workdir, progress=report)
+    checks = sum(result.checks for result in results)
+    failures = sum(result.failures for result in results)
+
+    # Check what the table's searches covered
+    corner_checks, corner_failures = coverage_failures(corner, results)
+    return checks + corner_checks, failures + corner_failures, results
+
+
 def main():
     workdir = os.environ.get("SIGNOFF_DIR")
     if not workdir:
         sys.exit("logic.py: SIGNOFF_DIR is not set")
 
-    checks, failures, searches, longest = 0, 0, 0, None
+    # Search the four tables side by side, one bench process each
     started = time.monotonic()
     try:
-        for index, corner in enumerate(CORNERS):
-            # Take the MSB crystals at another select on each table
-            table = tables.read_table(table_path(corner))
-            crystals = trim.choose_crystals(table, msb_select=index % trim.SELECTS)
-            print(f"{corner}: {len(crystals)} crystals", flush=True)
-
-            # Report each search as it ends
-            def report(result):
-                print(f"{corner:8s} {result.crystal.label:52s} select {result.start_select} to "
-                      f"{result.final_select}, code {result.final_code:3d}, "
-                      f"residual {result.residual_ppm:+.3f} ppm, {result.search_ms:.2f} ms", flush=True)
-                for message in result.messages:
-                    print(f"    FAILED {message}", flush=True)
-
-            results = trim.run_searches(table, crystals, workdir=workdir, progress=report)
-            for result in results:
-                checks += result.checks
-                failures += result.failures
-                if longest is None or result.crystal_cycles > longest.crystal_cycles:
-                    longest = result
-            searches += len(results)
-
-            # Check what the table's searches covered
-            corner_checks, corner_failures = coverage_failures(corner, results)
-            checks += corner_checks
-            failures += corner_failures
+        with ThreadPoolExecutor(max_workers=len(CORNERS)) as pool:
+            futures = [pool.submit(search_corner, index, corner, workdir) for index, corner in enumerate(CORNERS)]
+            outcomes = [future.result() for future in futures]
     except (trim.TrimError, tables.TableError) as error:
         sys.exit(f"logic.py: {error}")
 
+    checks = sum(outcome[0] for outcome in outcomes)
+    failures = sum(outcome[1] for outcome in outcomes)
+    results = [result for outcome in outcomes for result in outcome[2]]
+    longest = max(results, key=lambda result: result.crystal_cycles)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    print(f"{searches} searches in {time.monotonic() - started:.1f} s, {cpu:.1f} s of bench CPU")
+    print(f"{len(results)} searches in {time.monotonic() - started:.1f} s, {cpu:.1f} s of bench CPU")
     print(f"longest search: {longest.crystal_cycles} crystal cycles, {longest.cycles} reference cycles "
           f"({longest.crystal.label})")
     print(f"failures = {failures}")

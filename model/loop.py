@@ -29,6 +29,18 @@ TAIL_SPAN = 2.0
 PRESET_PLATEAUS = (0, 4, 5)
 
 
+class PositiveFeedback(amplitude.ModelError):
+    pass
+
+
+def rises_with_offset(tails):
+    """True when the swept tail current ends higher than it starts, the offset rising."""
+    tails = np.asarray(tails, dtype=float)
+    if len(tails) < 2 or not np.all(np.isfinite(tails)):
+        raise amplitude.ModelError("the offset sweep needs two or more finite tail currents")
+    return bool(tails[-1] > tails[0])
+
+
 def tail_box(sel):
     if sel not in TAIL_CENTRE:
         raise amplitude.ModelError(f"the loop bench has no tail currents for SEL = {sel}")
@@ -51,6 +63,9 @@ def characterise(code, folder, sel=None):
     name = forced.setting(code, sel)
     forced.run(f"sweep_{code}", forced.sweep_deck(code, sel=sel), folder, ["sweep.txt"])
     offsets, tails = forced.read_sweep(folder)
+    if rises_with_offset(tails):
+        raise PositiveFeedback(f"{name}: the tail current rises from {tails[0] * 1e6:.1f} to {tails[-1] * 1e6:.1f} uA "
+                               f"as VDET rises above VREP, so the loop's feedback is positive")
     plateaus = [(amp, forced.offset_for(offsets, tails, tail)) for amp, tail in plateau_targets(sel)]
     deck = forced.forced_deck(code, plateaus, sel=sel, preset=PRESET_PLATEAUS)
     forced.run(f"forced_{code}", deck, folder, ["forced.txt"])
@@ -108,7 +123,13 @@ def loop_at(code, parts, amp, tail, folder, sel=None):
 
 def margin_at(sel, code, folder):
     name = forced.setting(code, sel)
-    parts = characterise(code, folder, sel=sel)
+
+    # A loop whose OTA turns the wrong way has no margin at all, which its sweep already shows
+    try:
+        parts = characterise(code, folder, sel=sel)
+    except PositiveFeedback as error:
+        print(f"{error}; it gets a margin of -180 degrees and no gain margin", flush=True)
+        return -180.0, 0.0, 0.0
     amp, tail, steady = operating_point(parts)
     hertz, gain, peak = loop_at(code, parts, amp, tail, folder, sel=sel)
     margin, crossover = amplitude.phase_margin(hertz, gain)

@@ -228,3 +228,14 @@ def test_loop_bench_takes_each_margin_at_its_own_worst_setting():
         assert gain == (3, 127)
     with pytest.raises(amplitude.ModelError):
         loop.worst_settings({})
+
+
+def test_a_tail_that_rises_with_the_offset_is_positive_feedback():
+    print("sign of the swept OTA, both ways, and a garbled sweep")
+    falling = np.linspace(600e-6, 1e-6, 50)
+    assert not loop.rises_with_offset(falling)
+    assert loop.rises_with_offset(falling[::-1])
+    with pytest.raises(amplitude.ModelError):
+        loop.rises_with_offset([1e-6])
+    with pytest.raises(amplitude.ModelError):
+        loop.rises_with_offset([1e-6, np.nan, 2e-6])
