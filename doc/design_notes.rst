@@ -226,3 +226,19 @@ Describing function with six plateaus
 Four plateaus fitted the describing function's four coefficients exactly, so a wrong plateau could never show. Six plateaus now run, the four corners of the box, its centre and a point off the grid, and the fit fails when it misses any plateau by more than 6 % in g. A box of 0.40 to 0.50 V and four times in tail current missed the inner points by up to 5.2 % at SEL = 0 (ff_hot), from the law's own curvature, so the box is 0.41 to 0.49 V and twice in tail, which leaves at most 4.3 % (loop bench at every corner). A limit of 3 % failed three corners for the same reason. At 6 % a wrong centre or off-grid plateau shows once it is off by about 8 %, and a wrong corner plateau only once it is off by 15 to 35 %. The first plateau at SEL = 3 started from the operating point with no signal and drifted 4.9 % in -Re(Z) and 22 mV in XIN's mean, which turned the detector's reading of the tail current positive and the margin to 111 degrees instead of about 84. Plateaus 1, 5 and 6 now start with the same 20 kOhm preset, and the timed steps stay natural.
 
 At ss_cold, SEL = 0, the XIN mean's lag read 40 ns, the floor of the settling measurement, which is not explained.
+
+Bank sweep at the crossings
+---------------------------
+
+The negres, bank and refstart benches were run once at the eight crossings of signoff/crossings/crossings.toml on this design (signoff sim, outside CI). negres and refstart hold every row there. The bank sweep is not yet sound at two crossings, and the top load misses at a third:
+
+- At ss_cold_high, spice3 gmin stepping failed at some of the 512 settings and the run stopped on a floating-point error, so it gave no figures.
+- At sf_cold every code of SEL = 1 converged to a state with about 5 pF more CL than SEL = 0's top, which the overlap row reads as -80.5 ppm. The steps within the select stayed smooth, so the state is a false operating point of the off plates, which rest on leakage currents near a picoampere at -40 C, not a wrong bit.
+- At ss_rc_low (ss transistors with low R and C) CL at SEL = 3, code 127 is 13.06 pF, under the 13.45 pF that a 12 pF crystal 20 ppm fast needs.
+
+These stay open. The four corners of CI converge at every setting.
+
+Top bench length at SEL = 0
+---------------------------
+
+A 70 us top bench at SEL = 0, code 0, meant to save CI time because the loop is faster there, left an envelope spread of 0.84 % over its last 20 us at ss_hot (0.09 % at 100 us in the CI run), too near the 1 % row, so every top run keeps 100 us. CI's first run of the select took 32.3 minutes, 6.5 of them in the planted faults, because the OTA swap reran the whole loop bench at each corner in turn. The loop bench now gives a loop whose tail current rises with VDET no margin straight from its offset sweep (6 s a corner against about 100 s), and the logic bench searches the four tables side by side (51 s against 231 s).
