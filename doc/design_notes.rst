@@ -242,3 +242,8 @@ Top bench length at SEL = 0
 ---------------------------
 
 A 70 us top bench at SEL = 0, code 0, meant to save CI time because the loop is faster there, left an envelope spread of 0.84 % over its last 20 us at ss_hot (0.09 % at 100 us in the CI run), too near the 1 % row, so every top run keeps 100 us. CI's first run of the select took 32.3 minutes, 6.5 of them in the planted faults, because the OTA swap reran the whole loop bench at each corner in turn. The loop bench now gives a loop whose tail current rises with VDET no margin straight from its offset sweep (6 s a corner against about 100 s), and the logic bench searches the four tables side by side (51 s against 231 s).
+
+Drive level glitch
+------------------
+
+In one mismatch sample of the drive bench at ff_hot, SEL = 0, code 0, the envelope held one value at two time points 6 fs apart at the start of a ramp, and the measurement took that as a level of its own, found no whole cycle in it and stopped. Levels shorter than 0.5 us are now skipped, which every bench's levels (7 us or more) exceed and no ramp glitch does. Measured again from the same waveform, that sample reads 0.4816 V.
