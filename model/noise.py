@@ -22,6 +22,8 @@ import measure  # noqa: E402
 BOLTZMANN = 1.380649e-23
 ZERO_CELSIUS = 273.15
 CODE = 127
+# the drive bench's select at this code
+SELECT = 0 if CODE < 64 else 3
 OFFSETS_HZ = (1e3, 1e4, 1e5, 1e6)
 JITTER_BAND_HZ = (12e3, 5e6)
 PLOT_BAND_HZ = (1e2, 1e7)
@@ -564,7 +566,7 @@ def amplifier_deck(header, vdd, tail_amps):
 {header.rstrip()}
 .include cells.spice
 vsup vdd 0 {vdd}
-xtrim t0 t1 t2 t3 t4 t5 t6 s0 s1 vdd 0 trim_drive code={CODE} sel=0
+xtrim t0 t1 t2 t3 t4 t5 t6 s0 s1 vdd 0 trim_drive code={CODE} sel={SELECT}
 xdut xin xout clk t0 t1 t2 t3 t4 t5 t6 s0 s1 vdd 0 vssamp vforce vdet vrep pota2 pstv2 graxtal_forced
 vtail vssamp 0 0
 vforce vforce vrep dc 0
