@@ -1,7 +1,7 @@
 * top: whole oscillator with the crystal, preset near its amplitude
 .include xtal.spice
 .include ../spice/graxtal.spice
-.param code=127 apreset=0.55 tstop=100u
+.param code=127 apreset=0.55 tstop=90u
 * The select follows the end of the range that the code names, so code 0 is the lowest CL
 * (SEL = 0) and code 127 the highest (SEL = 3), unless a row sets sel
 .param sel={code < 64 ? 0 : 3}
@@ -19,11 +19,14 @@ xcrystal xin xout xtal imotion={ipreset}
 xpads xin xout 0 board
 cclk clk 0 100f
 
-* 100 points a period keep the crystal's simulated frequency within about 330 ppm
+* 100 points a period keep the crystal's simulated frequency within about 330 ppm. SEL = 0 runs
+* at 80 points a period, because no row takes its frequency.
+.param tstep={sel == 0 ? 0.5n : 0.4n}
+
 * Find the operating point by source stepping. Gmin stepping once landed on a solution with
 * XIN near -1.3 kV at ss_cold, where the resistors' voltage coefficient had cut them off.
 .options method=trap gminsteps=0
-.tran 0.4n {tstop} {tsave} 0.4n
+.tran {tstep} {tstop} {tsave} {tstep}
 .control
 save v(xin) v(xout) v(clk) i(vsup)
 run

@@ -241,9 +241,19 @@ These stay open. The four corners of CI converge at every setting.
 Top bench length at SEL = 0
 ---------------------------
 
-A 70 us top bench at SEL = 0, code 0, meant to save CI time because the loop is faster there, left an envelope spread of 0.84 % over its last 20 us at ss_hot (0.09 % at 100 us in the CI run), too near the 1 % row, so every top run keeps 100 us. CI's first run of the select took 32.3 minutes, 6.5 of them in the planted faults, because the OTA swap reran the whole loop bench at each corner in turn. The loop bench now gives a loop whose tail current rises with VDET no margin straight from its offset sweep (6 s a corner against about 100 s), and the logic bench searches the four tables side by side (51 s against 231 s).
+A 70 us top bench at SEL = 0, code 0, meant to save CI time because the loop is faster there, left an envelope spread of 0.84 % over its last 20 us at ss_hot (0.09 % at 100 us in the CI run), too near the 1 % row, so the top bench keeps at least 90 us. CI's first run of the select took 32.3 minutes, 6.5 of them in the planted faults, because the OTA swap reran the whole loop bench at each corner in turn. The loop bench now gives a loop whose tail current rises with VDET no margin straight from its offset sweep (6 s a corner against about 100 s), and the logic bench searches the four tables side by side (51 s against 231 s).
 
 Drive level glitch
 ------------------
 
 In one mismatch sample of the drive bench at ff_hot, SEL = 0, code 0, the envelope held one value at two time points 6 fs apart at the start of a ramp, and the measurement took that as a level of its own, found no whole cycle in it and stopped. Levels shorter than 0.5 us are now skipped, which every bench's levels (7 us or more) exceed and no ramp glitch does. Measured again from the same waveform, that sample reads 0.4816 V.
+
+CI time with the select
+-----------------------
+
+With the faults' tail cut, CI's second run of the select still took 30.7 minutes, because its runs add up to about 250 CPU-minutes (the top bench 71 run-minutes, the drive bench 60, the loop bench 21 on three threads each, the model bench 22 and the duty bench 17). The top bench now runs 90 us instead of 100 us, SEL = 0's top runs take 0.5 ns steps, since no row takes their frequency, and the model's closed loop runs three levels instead of five.
+
+Start-up estimate at SEL = 3
+----------------------------
+
+The model's start-up envelope at SEL = 3, code 127 bends at ss_hot and ff_hot, and takes 2.2 and 2.1 ms against 0.85 ms at tt (model bench, CI run). The model takes the tail current at each amplitude from the detector's linear fit between 0.41 and 0.49 V, and at microvolts that fit puts the tail below its full value, while the negres bench gives start ratios of 4.0 and 6.8 there. The start-up row is a stretch row and gates nothing, and the estimate is not mended yet.

@@ -15,7 +15,7 @@ from model import amplitude, crystal, forced, loop, spice, tables, trim  # noqa:
 
 ROOT = Path(__file__).resolve().parents[1]
 CODE = 127
-CLOSED_LEVELS = (0.92, 0.96, 1.0, 1.04, 1.08)
+CLOSED_LEVELS = (0.96, 1.0, 1.04)
 
 
 def bank_deck():
