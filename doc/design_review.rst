@@ -456,7 +456,7 @@ The signed-off design was run outside CI (the negres bench with capacitance adde
    * - N1
      - At SEL = 3, code 127 and tt, an amplifier near 350 uA with a 150 uA buffer and a limiter reference that scales with the start current came to 545 to 570 uA.
      - Serious
-     - xo_boost scales the start current with limiter fingers, so the limiter's reference stays 12 uA at every select and at all times, and the set-point does not change. The top bench draws 472 uA at tt (tail 374 uA). The buffer is unchanged, because its redesign belongs to the clock path.
+     - xo_boost scales the start current with limiter fingers, so the limiter's reference stays 12 uA at every select and at all times, and the set-point does not change. The top bench draws 489.6 uA at tt in the CI run of commit 9239f05, 10 uA under the specification's 500 uA. The buffer is unchanged, because its redesign belongs to the clock path.
      - supply_current at SEL = 3, code 127
    * - N2
      - A buffer that compares XIN with XOUT DC coupled turns tail-current noise into threshold noise and loses its common mode at ss_cold.
@@ -476,7 +476,7 @@ The signed-off design was run outside CI (the negres bench with capacitance adde
    * - N5
      - About 40 CPU-minutes were left under 30 minutes, and the new rows would go well past them.
      - Serious
-     - The drive bench runs in about half its former time, the new rows run where their limits are nearest (SEL = 0 mismatch at ss_hot, the logic at one corner), the bank sweep covers every select in one run of about 20 s, and the long transients start from presets. The crossing and mismatch records stay make targets.
+     - The drive bench runs in about half its former time, the new rows run where their limits are nearest (SEL = 0 mismatch at ss_hot, the logic at one corner), the bank sweep covers every select in one run of about 20 s, and the long transients start from presets. The top bench runs 90 us, and the loop bench gives a wrong-sign OTA no margin from its sweep, so the planted OTA swap costs seconds. The crossing and mismatch records stay make targets. CI took 29.6 minutes on 8 cores (commit 9239f05).
      - CI's time in the README's run caption
    * - N6
      - With EN tied high through a supply ramp, READY's counter has no crystal clock for 1 to 2 ms and could power up high.
@@ -511,7 +511,7 @@ xo_boost, the limiter fingers that replace a raised limiter reference, and the b
    * - B1
      - SEL = 0 now has the least start margin of the selects (3.65, 4.09, 4.46 and 4.19 at ss_hot for SEL = 0 to 3 with the first banks), and the benches' rule sent negres only to SEL = 3.
      - Serious
-     - A limiter reference of 17 uA raised SEL = 0 to 3.78 but put the supply current at tt at 496.8 uA, so it was dropped. SEL = 0 keeps 3.45 at ss_hot with the final banks, and rows of the project's own hold every select and SEL = 0's mismatch samples to the specification's 3.
+     - A limiter reference of 17 uA raised SEL = 0 to 3.78 but put the supply current at tt at 496.8 uA, so it was dropped. SEL = 0 keeps 3.43 at ss_hot with the final banks (CI run, xo_boost extracted), and rows of the project's own hold every select and SEL = 0's mismatch samples to the specification's 3.
      - negres_selects at every corner, negres_sel0_mismatch at ss_hot
    * - B2
      - At ss_cold the negres bench's AC analysis found a false operating point at SEL = 1 and 2 and at one mismatch sample, with XIN and XOUT 0.7 V apart, and reported negative ratios.
