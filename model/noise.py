@@ -16,14 +16,13 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
-from model import crystal, spice  # noqa: E402
+from model import crystal, forced, spice  # noqa: E402
 import measure  # noqa: E402
 
 BOLTZMANN = 1.380649e-23
 ZERO_CELSIUS = 273.15
 CODE = 127
-# the drive bench's select at this code
-SELECT = 0 if CODE < 64 else 3
+SELECT = forced.default_select(CODE)
 OFFSETS_HZ = (1e3, 1e4, 1e5, 1e6)
 JITTER_BAND_HZ = (12e3, 5e6)
 PLOT_BAND_HZ = (1e2, 1e7)

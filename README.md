@@ -15,7 +15,7 @@ graxtal is a 25 MHz amplitude-regulated Pierce crystal oscillator for SKY130, me
 
 The detector is AC coupled: XIN reaches an NMOS peak follower through 0.5 pF, whose gate is biased from a matched replica diode. The follower charges a hold capacitor at the crests, a set-point resistor drops I_d R_set below it, and the OTA compares that node (VDET) with the replica's source (VREP). With no signal VDET lies well below VREP, so the OTA asks for full current and the oscillator starts. As the amplitude grows, the OTA's current output, copied 50 to 175 times into the amplifier's starving PMOS fingers, lowers the tail current until the loss and the negative resistance balance. A limiter in series with the starving device caps the start current. The set-point current I_d is a sum of PTAT and CTAT currents from xo_bias, so that the amplitude stays flat over temperature. xo_bias passes currents, not gate voltages, so that every mirror that sets the amplitude has its reference diode beside it.
 
-Each load bank is a fixed MIM, seven binary bits of one repeated 49.8 fF (C1) or 62.3 fF (C2) MIM unit, and two binary select bits of one 4.34 pF (C1) or 5.43 pF (C2) coarse MIM, each with a switch and four stacked off-state keepers that scale with the bit. The four selects span 5.0 to 15.3 pF of CL at tt, and adjacent selects overlap by at least 17 ppm (bank bench). The select also switches in xo_boost, which adds 0.75 or 1.75 copies of xo_amp's stage (gain, limiter and starving fingers) per select bit, so that the start margin at the highest CL is at least that of SEL = 0 (4.04 against 3.43 at ss_hot, negres bench in the CI run), while the limiter's 12 uA reference and the set-point stay the same at every select. The clock buffer takes XIN through 0.6 pF, so it compares only XIN's swing with its own reference and does not depend on the DC level that the amplifier sets.
+Each load bank is a fixed MIM, seven binary bits of one repeated 49.8 fF (C1) or 62.3 fF (C2) MIM unit, and two binary select bits of one 4.34 pF (C1) or 5.43 pF (C2) coarse MIM, each with a switch and four stacked off-state keepers that scale with the bit. The four selects span 5.0 to 15.3 pF of CL at tt, and adjacent selects overlap by at least 17.6 ppm over the corners (bank bench in the CI run below, schematic banks, core extracted). The select also switches in xo_boost, which adds 0.75 or 1.75 copies of xo_amp's stage (gain, limiter and starving fingers) per select bit, so that the start margin at the highest CL is at least that of SEL = 0 (4.04 against 3.43 at ss_hot, negres bench in the CI run), while the limiter's 12 uA reference and the set-point stay the same at every select. The clock buffer takes XIN through 0.6 pF, so it compares only XIN's swing with its own reference and does not depend on the DC level that the amplifier sets.
 
 ## Model and trim logic
 

@@ -60,15 +60,15 @@ Each entry is SEL/TRIM for the crystal 20 ppm slow, nominal and 20 ppm fast. The
 
 A crystal with a larger motional resistance lowers the start margin in proportion. The ESR seen at the pins is RM (1 + C0/CL)^2, which is 50 to 53 Ohm at SEL = 3, code 127 over the corners. The crystal's drive level grows with (C0 + CL)^2 and is largest at SEL = 3, code 127 (see the model's figures below).
 
-A change of a pin's capacitance moves CL by 0.31 of it on XIN and by 0.20 of it on XOUT, because C2 is 1.25 times C1. Adjacent selects overlap by at least 17 ppm at every corner (bank bench), and the union of the selects reaches 13.57 pF at the low-MIM corner, which a 12 pF crystal 20 ppm fast needs (13.45 pF).
+A change of a pin's capacitance moves CL by 0.31 of it on XIN and by 0.20 of it on XOUT, because C2 is 1.25 times C1. Adjacent selects overlap by at least 17.6 ppm at every corner (bank bench in the CI run, schematic banks), and the union of the selects reaches 13.57 pF at the low-MIM corner, which a 12 pF crystal 20 ppm fast needs (13.45 pF).
 
 ## Operation
 
-At power-up the detector reads no amplitude, so the OTA asks for the full amplifier current, which the limiter in xo_amp and xo_boost caps (563 uA at SEL = 0 and 1.98 mA at SEL = 3 at tt). The oscillation grows from noise at a rate set by the small-signal negative resistance, which is at least 3.43 times the ESR at every select's highest-load code at ss_hot and 4.04 times at SEL = 3 (negres bench in the CI run). As XIN's swing approaches the set-point, the OTA starves the amplifier until its large-signal negative resistance equals the ESR. The steady amplitude sits near 0.45 V peak, with the amplifier at 10 to 30 % of its start current, and stays flat over temperature because the set-point current is a sum of PTAT and CTAT currents.
+At power-up the detector reads no amplitude, so the OTA asks for the full amplifier current, which the limiter in xo_amp and xo_boost caps (563 uA at SEL = 0 and 1.98 mA at SEL = 3 at tt, from the operating point of the whole IP with no signal at code 127, core extracted and xo_boost schematic, outside CI). The oscillation grows from noise at a rate set by the small-signal negative resistance, which is at least 3.43 times the ESR at every select's highest-load code at ss_hot and 4.04 times at SEL = 3 (negres bench in the CI run). As XIN's swing approaches the set-point, the OTA starves the amplifier until its large-signal negative resistance equals the ESR. The steady amplitude sits near 0.45 V peak, with the amplifier at 10 to 30 % of its start current, and stays flat over temperature because the set-point current is a sum of PTAT and CTAT currents.
 
 CLK toggles from about 15 mV of XIN swing, but its duty cycle there is 56 to 63 %. It holds 40 to 60 % from 0.15 V and 45 to 55 % from 0.3 V, which the duty rows check. The buffer compares XIN's swing with its own reference through a 0.6 pF coupling capacitor, so its duty cycle does not depend on XIN's DC level.
 
-SEL and TRIM set CL. Every code step within a select changes the frequency by at most 1.7 ppm, and SEL = 0 spans more than 50 ppm each way about its mid code at every corner. A code change moves charge from the switched plates onto the pins (up to about 0.3 V on XIN for bit 6), so the frequency is not valid for about 60 us after it. SEL is meant to be static. Change it one value at a time, as xo_trim does, because a jump from 3 to 0 nearly doubles XIN's swing and lifts the off plates' crests above VDD. Switching a group of xo_boost in shares charge onto the starving gate, which cuts the amplifier's current for about 1 us and costs under 0.5 % of amplitude.
+SEL and TRIM set CL. Every code step within a select changes the frequency by at most 1.7 ppm, and SEL = 0 spans more than 50 ppm each way about its mid code at every corner. A code change moves charge from the switched plates onto the pins (up to about 0.3 V on XIN for bit 6), so the frequency is not valid for about 60 us after it. SEL is meant to be static. Change it one value at a time, as xo_trim does, because a jump from 3 to 0 nearly doubles XIN's swing and lifts the off plates' crests above VDD. Switching a group of xo_boost in shares charge onto the starving gate, which cuts the amplifier's current for about 1 us and costs under 0.5 % of amplitude (a standalone transient of the review in doc/design_review.rst, B4, schematic xo_boost).
 
 ## Electrical characteristics
 
