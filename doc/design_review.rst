@@ -491,7 +491,7 @@ The signed-off design was run outside CI (the negres bench with capacitance adde
    * - N8
      - A select jump from 3 to 0 nearly doubles XIN's swing and pumps the off plates' crests above the devices' rating.
      - Minor
-     - The search steps SEL one value at a time, with its settle wait after every step, on the way up and on the way back, and the bench checks every step.
+     - The search steps SEL one value at a time and waits after each step, and the bench checks every step. Each step still lifts the off plates' crests above VDD for microseconds, and nothing in the circuit prevents it.
      - logic_bench; the fault sel_stuck
 
 Review of the select-switched amplifier

@@ -111,7 +111,7 @@ With the load select, these runs were made outside CI on the committed netlists,
 | 8 fixed-seed samples of the drive bench at SEL = 0, code 0 at ss_cold and ff_hot (`signoff sim ... drive --at code=0 --samples 8`); one ff_hot sample's measurement failed on a ramp glitch and was measured again from its waveform after the fix (doc/design_notes.rst, "Drive level glitch") | no miss; 0.442 to 0.475 V at ss_cold and 0.463 to 0.488 V at ff_hot |
 | negres, bank and refstart at the eight crossings of `signoff/crossings/crossings.toml` | negres and refstart meet every row. The bank sweep gave no figures at ss_cold_high (gmin stepping failed at some settings), read SEL = 1 about 5 pF high at sf_cold (a false operating point of the off plates, so the overlap read -80.5 ppm), and reached only 13.06 pF at SEL = 3, code 127 at ss_rc_low against 13.45 pF. These stay open (doc/design_notes.rst). |
 
-The crossing, mismatch and phase-noise records predate the load select and were not run again, because each takes half an hour to an hour of the machine. `make mismatch` now runs the drive bench at SEL = 0, code 0 as well. xo_bank1, xo_bank2, xo_bias and xo_buf are not drawn, and the wires between the blocks are estimated loads, not extracted. A balance of keeper current against switch leakage, from standalone runs of one bit outside CI (doc/design_notes.rst), puts the crest of an off bank plate below VDD up to 0.6 V of amplitude with four keepers. The phase noise is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. The negres bench and the model's decks refuse a solution in which XIN and XOUT differ at DC. The banks' off plates have no DC path other than leakage, by design.
+The crossing, mismatch and phase-noise records predate the load select and were not run again, because each takes half an hour to an hour of the machine. `make mismatch` now runs the drive bench at SEL = 0, code 0 as well. xo_bank1, xo_bank2, xo_bias and xo_buf are not drawn, and the wires between the blocks are estimated loads, not extracted. A balance of keeper current against switch leakage, from standalone runs of one bit outside CI (doc/design_notes.rst), puts the crest of an off bank plate below VDD in steady operation up to 0.6 V of amplitude with four keepers. A code or select step lifts the crest above VDD for several microseconds. The phase noise is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. The negres bench and the model's decks refuse a solution in which XIN and XOUT differ at DC. The banks' off plates have no DC path other than leakage, by design.
 
 ## Area
 

@@ -68,7 +68,7 @@ At power-up the detector reads no amplitude, so the OTA asks for the full amplif
 
 CLK toggles from about 15 mV of XIN swing, but its duty cycle there is 56 to 63 %. It holds 40 to 60 % from 0.15 V and 45 to 55 % from 0.3 V, which the duty rows check. The buffer compares XIN's swing with its own reference through a 0.6 pF coupling capacitor, so its duty cycle does not depend on XIN's DC level.
 
-SEL and TRIM set CL. Every code step within a select changes the frequency by at most 1.7 ppm, and SEL = 0 spans more than 50 ppm each way about its mid code at every corner. A code change moves charge from the switched plates onto the pins (up to about 0.3 V on XIN for bit 6), so the frequency is not valid for about 60 us after it. SEL is meant to be static. Change it one value at a time, as xo_trim does, because a jump from 3 to 0 nearly doubles XIN's swing and lifts the off plates' crests above VDD. Switching a group of xo_boost in shares charge onto the starving gate, which cuts the amplifier's current for about 1 us and costs under 0.5 % of amplitude (a standalone transient of the review in doc/design_review.rst, B4, schematic xo_boost).
+SEL and TRIM set CL. Every code step within a select changes the frequency by at most 1.7 ppm, and SEL = 0 spans more than 50 ppm each way about its mid code at every corner. A code change moves charge from the switched plates onto the pins (up to about 0.3 V on XIN for bit 6), so the frequency is not valid for about 60 us after it. SEL is meant to be static. Change it one value at a time, as xo_trim does, because a jump from 3 to 0 nearly doubles XIN's swing and lifts the off plates' crests above VDD. One-value steps do not keep the off switches within the supply either. A step of SEL by one value, or a step of TRIM's upper bits, briefly cuts the amplifier off and lifts XOUT and the off plates on XOUT above VDD for several microseconds, most at the fast, hot corner at 1.98 V. Switching a group of xo_boost in shares charge onto the starving gate, which cuts the amplifier's current for about 1 us and costs under 0.5 % of amplitude (a standalone transient of the review in doc/design_review.rst, B4, schematic xo_boost).
 
 ## Electrical characteristics
 
